@@ -1,0 +1,228 @@
+* settled transient, ties, operating-point check and Tian loop gains at both
+* speed settings; the deck sets $configs (1 two-stage, 2 one-stage), $loops
+* (1 differential, 2 first-stage CM, 3 second-stage CM) and $report (1 gain
+* and headroom, 2 margins); the worse setting is printed under the row name
+.control
+set num_threads=1
+set gain_two_worst = 1e9
+set pm_two_worst = 1e9
+set pm_one_worst = 1e9
+set pm_cm1_worst = 1e9
+set pm_cm2_worst = 1e9
+set vsd_worst = 1e9
+set sum_worst = 1e9
+set op_worst = 0
+
+foreach setting 0 1
+  foreach config $configs
+    alterparam fast = $setting
+    if $config = 1
+      alterparam phase_one = 1
+    else
+      alterparam phase_one = 0
+    end
+    reset
+    tran 10n $&t_stop
+
+    * transient values at the end of the held phase
+    let last = length(time) - 1
+    let v_ainp = v(ainp)[last]
+    let v_ainn = v(ainn)[last]
+    let v_o1p = v(o1p)[last]
+    let v_o1n = v(o1n)[last]
+    let v_o2p = v(o2p)[last]
+    let v_o2n = v(o2n)[last]
+    let v_cm1 = v(cm1s)[last]
+    let v_cm2 = v(cm2s)[last]
+    let v_x2p = v(x2p)[last]
+    let v_x2n = v(x2n)[last]
+    let v_x1p = v(xint1.x1p)[last]
+    let v_x1n = v(xint1.x1n)[last]
+    let v_rzp = v(xamp.rzp)[last]
+    let v_rzn = v(xamp.rzn)[last]
+    let v_b2p = v(xint2.b2p)[last]
+    let v_b2n = v(xint2.b2n)[last]
+    let tail_vsd = v(vdda)[last] - v(xamp.tail)[last]
+    meas tran sum_min_p min v(ampinp) from=$&t_rst to=$&t_stop
+    meas tran sum_min_n min v(ampinn) from=$&t_rst to=$&t_stop
+    let sum_min = min(sum_min_p, sum_min_n)
+    set tran_plot = $curplot
+
+    * ties that reproduce the transient in the DC solution. They are 1 GOhm at
+    * the summing nodes and 100 MOhm elsewhere, not 1 TOhm: off switches leak
+    * tens of pA into these nodes, which a 1 TOhm tie turns into volts. Every
+    * corner they make is below 10 kHz, far under the crossovers.
+    foreach tie rtap rtan
+      alter $tie = 1e9
+    end
+    foreach tie rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn
+      alter $tie = 1e8
+    end
+    if $config = 1
+      alter rfap = 1e9
+      alter rfan = 1e9
+      alter rfbp = 1e18
+      alter rfbn = 1e18
+      alter vtap dc = 2*v_ainp - v_o2p
+      alter vtan dc = 2*v_ainn - v_o2n
+    else
+      alter rfap = 1e18
+      alter rfan = 1e18
+      alter rfbp = 1e9
+      alter rfbn = 1e9
+      alter vtap dc = 2*v_ainp - v_o1n
+      alter vtan dc = 2*v_ainn - v_o1p
+    end
+    alter vtc1 dc = 3*v_cm1 - v_o1p - v_o1n
+    alter vtc2 dc = 3*v_cm2 - v_o2p - v_o2n
+    alter vtx2p dc = v_x2p
+    alter vtx2n dc = v_x2n
+    alter vtx1p dc = v_x1p
+    alter vtx1n dc = v_x1n
+    alter vtrp dc = v_rzp
+    alter vtrn dc = v_rzn
+    alter vtbp dc = v_b2p
+    alter vtbn dc = v_b2n
+    op
+    let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
+    let op_error = max(op_error, abs(v(ainn) - {$tran_plot}.v_ainn))
+    let op_error = max(op_error, abs(v(o1p) - {$tran_plot}.v_o1p))
+    let op_error = max(op_error, abs(v(o1n) - {$tran_plot}.v_o1n))
+    let op_error = max(op_error, abs(v(o2p) - {$tran_plot}.v_o2p))
+    let op_error = max(op_error, abs(v(o2n) - {$tran_plot}.v_o2n))
+    let op_error = max(op_error, abs(v(cm1s) - {$tran_plot}.v_cm1))
+    let op_error = max(op_error, abs(v(cm2s) - {$tran_plot}.v_cm2))
+    let op_error = max(op_error, abs(v(x2p) - {$tran_plot}.v_x2p))
+    let op_error = max(op_error, abs(v(xint1.x1p) - {$tran_plot}.v_x1p))
+    let op_error_mv = op_error*1000
+    echo "op_error_{$config}_{$setting}_mv = $&op_error_mv"
+    if op_error_mv > $op_worst
+      set op_worst = "$&op_error_mv"
+    end
+
+    * input pair headroom and the summing node during the phase-1 step
+    if $config = 1
+      let vsd = {$tran_plot}.tail_vsd
+      let smin = {$tran_plot}.sum_min
+      echo "tail_vsd_{$setting}_v = $&vsd"
+      echo "sum_min_{$setting}_v = $&smin"
+      if vsd < $vsd_worst
+        set vsd_worst = "$&vsd"
+      end
+      if smin < $sum_worst
+        set sum_worst = "$&smin"
+      end
+    end
+
+    * Tian probes, one loop at a time
+    foreach loop $loops
+      if $config = 2
+        if $loop = 3
+          continue
+        end
+      end
+      foreach injection 1 2
+        alter @vdmp[acmag] = 0
+        alter @vdmn[acmag] = 0
+        alter @idmp[acmag] = 0
+        alter @idmn[acmag] = 0
+        alter @vcm1[acmag] = 0
+        alter @icm1[acmag] = 0
+        alter @vcm2[acmag] = 0
+        alter @icm2[acmag] = 0
+        if $loop = 1
+          if $injection = 1
+            alter @vdmp[acmag] = 0.5
+            alter @vdmn[acmag] = -0.5
+          else
+            alter @idmp[acmag] = 0.5
+            alter @idmn[acmag] = -0.5
+          end
+        end
+        if $loop = 2
+          if $injection = 1
+            alter @vcm1[acmag] = 1
+          else
+            alter @icm1[acmag] = 1
+          end
+        end
+        if $loop = 3
+          if $injection = 1
+            alter @vcm2[acmag] = 1
+          else
+            alter @icm2[acmag] = 1
+          end
+        end
+        ac dec 20 1 1g
+        if $loop = 1
+          let node = v(ainp) - v(ainn)
+          let probe = i(vdmp) - i(vdmn)
+          let gain = mag((v(o2p) - v(o2n))/(v(ampinp) - v(ampinn)))
+        end
+        if $loop = 2
+          let node = v(cm1s)
+          let probe = i(vcm1)
+        end
+        if $loop = 3
+          let node = v(cm2s)
+          let probe = i(vcm2)
+        end
+        if $injection = 1
+          set voltage_plot = $curplot
+        end
+      end
+      let loop_gain = -1/(1 - 1/(2*({$voltage_plot}.probe*node - {$voltage_plot}.node*probe) + {$voltage_plot}.node + probe))
+      let loop_mag = mag(loop_gain)
+      let loop_phase = cph(loop_gain)*180/pi
+      meas ac f_cross when loop_mag=1 fall=1
+      meas ac phase_cross find loop_phase at=f_cross
+      * phase at crossover taken into -270..90 degrees, so a lead reads as
+      * more than 180 degrees of margin and a lag past -180 as negative
+      let pm = 180 + phase_cross - 360*floor((phase_cross + 270)/360)
+      let f_mhz = f_cross/1e6
+      echo "loop_{$config}_{$loop}_{$setting}_f_mhz = $&f_mhz"
+      echo "loop_{$config}_{$loop}_{$setting}_pm_deg = $&pm"
+      if $config = 1
+        if $loop = 1
+          let gain_db = 20*log10({$voltage_plot}.gain[0])
+          echo "gain_two_stage_{$setting}_db = $&gain_db"
+          if gain_db < $gain_two_worst
+            set gain_two_worst = "$&gain_db"
+          end
+          if pm < $pm_two_worst
+            set pm_two_worst = "$&pm"
+          end
+        end
+        if $loop = 3
+          if pm < $pm_cm2_worst
+            set pm_cm2_worst = "$&pm"
+          end
+        end
+      else
+        if $loop = 1
+          if pm < $pm_one_worst
+            set pm_one_worst = "$&pm"
+          end
+        end
+      end
+      if $loop = 2
+        if pm < $pm_cm1_worst
+          set pm_cm1_worst = "$&pm"
+        end
+      end
+    end
+  end
+end
+
+echo "op_error_mv = $op_worst"
+if $report = 1
+  echo "gain_two_stage_db = $gain_two_worst"
+  echo "tail_vsd_v = $vsd_worst"
+  echo "sum_min_v = $sum_worst"
+else
+  echo "pm_two_stage_deg = $pm_two_worst"
+  echo "pm_one_stage_deg = $pm_one_worst"
+  echo "pm_cm_first_deg = $pm_cm1_worst"
+  echo "pm_cm_second_deg = $pm_cm2_worst"
+end
+.endc

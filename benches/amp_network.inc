@@ -1,0 +1,105 @@
+* the amplifier with its real integrator networks, switches, clock generator
+* and comparator, each loop opened by a Tian probe; fast picks the speed
+* setting and phase_one the phase under test (1 two-stage, 0 one-stage)
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+
+.param fast=0 phase_one=1
+.param fs={fast > 0.5 ? 1.024e6 : 256e3} period={1/fs} edge=2n t_pd=2u
+* reset lasts as long as the wake-up sequence holds it at each speed
+.param reset_periods={fast > 0.5 ? 24 : 6} run_periods={fast > 0.5 ? 32 : 8}
+.param t_rst={t_pd+reset_periods*period+period/4}
+.param t_stop={t_pd+(reset_periods+run_periods+0.5+0.5*phase_one)*period-5n}
+.csparam t_stop={t_stop} t_rst={t_rst}
+
+* supplies, references and input
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+Vrefp refp_src 0 1.3
+Rrefp refp_src refp 10
+Crefp refp 0 100n
+Vrefn refn_src 0 0.5
+Rrefn refn_src refn 10
+Crefn refn 0 100n
+Vvcm vcm_src 0 0.9
+Rvcm vcm_src vcm 10
+Cvcm vcm 0 100n
+Rinp vcm inp 1k
+Rinn vcm inn 1k
+
+* the record ends just before the phase under test would end; DC values are
+* that phase, which the operating point and AC runs use
+Vclk clk_src 0 DC {vddd*phase_one} PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
+Rclk clk_src clk 100
+Vpd pd_src 0 DC 0 PWL(0 {vddd} {t_pd} {vddd} {t_pd+edge} 0)
+Rpd pd_src pd 100
+Vrst rst_src 0 DC 0 PWL(0 {vddd} {t_rst} {vddd} {t_rst+edge} 0)
+Rrst rst_src rst 100
+Vfast fast_src 0 {fast*vddd}
+Rfast fast_src fast 100
+
+* blocks, wired as in the modulator
+Xbias vdda 0 pd fast ibp ibn vcmi bias
+Xclk vddd 0 clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb clkgen
+Xamp vdda 0 ampinp ampinn o1p o1n o2p o2n p1 p1b p2 p2b hold holdb ibp ibn cm1s cm1g cm2s cm2g amp
+Xint1 vdda 0 inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
++ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator1
+Xint2 vdda 0 vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
++ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator2
+Xcmp vddd 0 x2p x2n cclk hold bit bitb comparator
+Cwap ainp 0 10f
+Cwan ainn 0 10f
+Cwo2p o2p 0 20f
+Cwo2n o2n 0 20f
+Cwo1p o1p 0 15f
+Cwo1n o1n 0 15f
+Cbit bit 0 20f
+
+* Tian probes: voltage in series from the returning side to the amplifier
+* side, current into the returning side
+Vdmp ainp ampinp 0 AC 0
+Vdmn ainn ampinn 0 AC 0
+Idmp 0 ainp 0 AC 0
+Idmn 0 ainn 0 AC 0
+Vcm1 cm1s cm1g 0 AC 0
+Icm1 0 cm1s 0 AC 0
+Vcm2 cm2s cm2g 0 AC 0
+Icm2 0 cm2s 0 AC 0
+
+* bench-only ties of the nodes that only capacitors hold. They are open
+* (1e18 Ohm) in the transient and are set after it to the values given in the
+* measurement script: the summing nodes and the CMFB control nodes also get
+* resistors from their outputs, so that the DC solution keeps the transient's
+* differential and common-mode levels instead of the open-loop ones.
+Rfap o2p ainp 1e18
+Rfan o2n ainn 1e18
+Rfbp o1n ainp 1e18
+Rfbn o1p ainn 1e18
+Rtap ainp tap 1e18
+Vtap tap 0 0
+Rtan ainn tan 1e18
+Vtan tan 0 0
+Rc1p o1p cm1s 1e18
+Rc1n o1n cm1s 1e18
+Rtc1 cm1s tc1 1e18
+Vtc1 tc1 0 0
+Rc2p o2p cm2s 1e18
+Rc2n o2n cm2s 1e18
+Rtc2 cm2s tc2 1e18
+Vtc2 tc2 0 0
+Rtx2p x2p tx2p 1e18
+Vtx2p tx2p 0 0
+Rtx2n x2n tx2n 1e18
+Vtx2n tx2n 0 0
+Rtx1p xint1.x1p tx1p 1e18
+Vtx1p tx1p 0 0
+Rtx1n xint1.x1n tx1n 1e18
+Vtx1n tx1n 0 0
+Rtrp xamp.rzp trp 1e18
+Vtrp trp 0 0
+Rtrn xamp.rzn trn 1e18
+Vtrn trn 0 0
+Rtbp xint2.b2p tbp 1e18
+Vtbp tbp 0 0
+Rtbn xint2.b2n tbn 1e18
+Vtbn tbn 0 0

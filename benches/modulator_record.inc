@@ -1,0 +1,10 @@
+* the record that the post scripts read, written to the run folder
+.save v(clk) v(bit) v(inp) v(inn) v(rst)
+.tran 10n {t_stop}
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata bitstream.txt v(clk) v(bit) v(inp) v(inn) v(rst)
+.endc

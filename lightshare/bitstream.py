@@ -1,0 +1,139 @@
+"""Reading ngspice wrdata records and sampling them on the clock."""
+
+from pathlib import Path
+
+import numpy as np
+
+RAIL_MARGIN = 0.2
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from header name (as written, e.g. "v(clk)") to array,
+    in column order.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: file is empty")
+
+    header_line, names = rows[0]
+    if looks_numeric(names[0]):
+        raise ValueError(
+            f"{path}:{header_line}: no header line (write with 'set wr_vecnames')"
+        )
+    if len(set(name.lower() for name in names)) != len(names):
+        duplicated = sorted({name for name in names if names.count(name) > 1})
+        hint = " (write with 'set wr_singlescale')" if "time" in duplicated else ""
+        raise ValueError(f"{path}: repeated column names {duplicated}{hint}")
+    if len(rows) == 1:
+        raise ValueError(f"{path}: header but no data rows")
+
+    data = np.empty((len(rows) - 1, len(names)))
+    for row, (number, fields) in enumerate(rows[1:]):
+        if len(fields) != len(names):
+            raise ValueError(
+                f"{path}:{number}: {len(fields)} fields, header has {len(names)}"
+            )
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise ValueError(
+                    f"{path}:{number}: field {column + 1} ({names[column]}) "
+                    f"is not a number: {field!r}"
+                ) from None
+            if not np.isfinite(value):
+                raise ValueError(
+                    f"{path}:{number}: field {column + 1} ({names[column]}) "
+                    f"is not finite: {field!r}"
+                )
+            data[row, column] = value
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def looks_numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def find_column(data, name):
+    """Look up a vector as either v(name) or name, ignoring case."""
+    wanted = name.strip().lower()
+    bare = wanted[2:-1] if wanted.startswith("v(") and wanted.endswith(")") else wanted
+    candidates = (wanted, bare, f"v({bare})")
+    lowered = {key.lower(): key for key in data}
+    for candidate in candidates:
+        if candidate in lowered:
+            return data[lowered[candidate]]
+    raise ValueError(f"no column {name!r} (columns: {', '.join(data)})")
+
+
+def falling_crossings(time, wave, threshold):
+    """Indices and interpolation fractions of every falling crossing."""
+    above = wave >= threshold
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (wave[index] - threshold) / (wave[index] - wave[index + 1])
+    return index, fraction
+
+
+def sample_at_falling_edges(time, clk, signals, vdd):
+    """Sample signals where clk falls through vdd/2.
+
+    signals maps names to arrays on the same time base. Returns the edge
+    times and a dict of the sampled values, both linearly interpolated
+    between the two points around each crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    clk = np.asarray(clk, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time must be a 1-D array of at least two points")
+    if clk.shape != time.shape:
+        raise ValueError(f"clk has {clk.size} points, time has {time.size}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    arrays = {}
+    for name, values in signals.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise ValueError(f"{name} has {values.size} points, time has {time.size}")
+        arrays[name] = values
+
+    index, fraction = falling_crossings(time, clk, vdd / 2)
+    edge_times = time[index] + fraction * (time[index + 1] - time[index])
+    samples = {
+        name: values[index] + fraction * (values[index + 1] - values[index])
+        for name, values in arrays.items()
+    }
+    return edge_times, samples
+
+
+def bits_from_levels(levels, vdd, times=None):
+    """Map bit voltages to +1 (near vdd) or -1 (near 0 V).
+
+    Raises ValueError for the first level more than 0.2 V from both rails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1:
+        raise ValueError(f"levels must be 1-D, got shape {levels.shape}")
+    if not vdd > 2 * RAIL_MARGIN:
+        raise ValueError(f"vdd must be above {2 * RAIL_MARGIN} V, got {vdd}")
+    high = np.abs(levels - vdd) <= RAIL_MARGIN
+    low = np.abs(levels) <= RAIL_MARGIN
+    bad = np.flatnonzero(~(high | low))
+    if bad.size:
+        index = int(bad[0])
+        where = f" (t = {times[index]:.6g} s)" if times is not None else ""
+        raise ValueError(
+            f"bit sample {index}{where} is {levels[index]:.4f} V, more than "
+            f"{RAIL_MARGIN} V from both rails (0 and {vdd} V)"
+        )
+    return np.where(high, 1, -1)

@@ -1,0 +1,287 @@
+"""Figures of merit from modulator transient records.
+
+Run as: python3 -m lightshare.post MODE [options] FILE
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from lightshare.bitstream import (
+    bits_from_levels,
+    falling_crossings,
+    find_column,
+    read_wrdata,
+    sample_at_falling_edges,
+)
+from lightshare.decimate import TAPS, sinc2_average, sinc2_filter
+
+FULL_SCALE = 0.8
+DEFAULT_VDD = 1.8
+ALTERNATION_SPAN = 4
+WAKE_MIN_SAMPLES = 8
+IBIAS_TOLERANCE = 0.01
+CM_TOLERANCE = 0.010
+MONITOR_DEFAULTS = {"ibias": "v(ibias_mon)", "cm1": "v(cm1)", "cm2": "v(cm2)"}
+
+
+class Record:
+    """Valid samples of one record: falling clk edges after rst has fallen.
+
+    Only the trailing run of edges with rst low counts, so a reset pulse
+    inside the record restarts the valid samples.
+    """
+
+    def __init__(self, path, vdd, names):
+        self.path = path
+        self.data = read_wrdata(path)
+        time = self.column("time")
+        clk = self.column("clk")
+        signals = {name: self.column(column) for name, column in names.items()}
+        signals["rst"] = self.column("rst")
+
+        edge_times, samples = sample_at_falling_edges(time, clk, signals, vdd)
+        in_reset = samples["rst"] >= vdd / 2
+        first = int(np.flatnonzero(in_reset)[-1]) + 1 if in_reset.any() else 0
+        self.time = time
+        self.edge_count = edge_times.size
+        self.times = edge_times[first:]
+        self.samples = {name: values[first:] for name, values in samples.items()}
+
+    def column(self, name):
+        try:
+            return find_column(self.data, name)
+        except ValueError as error:
+            raise ValueError(f"{self.path}: {error}") from None
+
+    def bits(self, vdd):
+        try:
+            return bits_from_levels(self.samples["bit"], vdd, times=self.times)
+        except ValueError as error:
+            raise ValueError(f"{self.path}: valid {error}") from None
+
+    def input_fs(self):
+        return (self.samples["inp"] - self.samples["inn"]) / FULL_SCALE
+
+    def require(self, count, what):
+        if self.times.size < count:
+            raise ValueError(
+                f"{self.path}: {what} needs {count} valid samples, found "
+                f"{self.times.size} ({self.edge_count} falling clk edges in all)"
+            )
+
+
+def run_dc(args, vdd):
+    record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
+    record.require(args.skip + TAPS, f"dc with --skip {args.skip}")
+    bits = record.bits(vdd)[args.skip :]
+    level = record.input_fs()[args.skip :][-TAPS:]
+
+    average = sinc2_average(bits)
+    input_fs = float(np.mean(level))
+    error_pct = 100 * abs(average - input_fs)
+    if args.prefix == "offset":
+        offset_mv = 1000 * FULL_SCALE * (average - input_fs)
+        return [("offset_error_pct", error_pct), ("offset_mv", offset_mv)]
+    return [("average", average), ("input_fs", input_fs), ("dc_error_pct", error_pct)]
+
+
+def run_ramp(args, vdd):
+    record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
+    record.require(args.skip + TAPS, f"ramp with --skip {args.skip}")
+    bits = record.bits(vdd)[args.skip :]
+    level = record.input_fs()[args.skip :]
+
+    # The loop passes the input to bit with a fixed delay, so each window is
+    # compared with the input that far before its centre.
+    output = sinc2_filter(bits)
+    centre = TAPS // 2
+    position = centre + np.arange(output.size) - args.delay
+    if position[0] < 0:
+        raise ValueError(f"{args.file}: --delay {args.delay} reaches before the first valid sample")
+    reference = np.interp(position, np.arange(level.size), level)
+    error_pct = 100 * float(np.max(np.abs(output - reference)))
+
+    if args.plot:
+        plot_ramp(args.plot, level, output, centre)
+    return [("ramp_error_pct", error_pct), ("windows", output.size)]
+
+
+def plot_ramp(path, level, output, centre):
+    try:
+        import matplotlib
+
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        raise ValueError("--plot needs matplotlib") from None
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.plot(np.arange(level.size), level, label="input", linewidth=1)
+    axes.plot(centre + np.arange(output.size), output, label="sinc2 output", linewidth=1)
+    axes.set_xlabel("valid sample after skip")
+    axes.set_ylabel("level (full scale)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    try:
+        figure.savefig(path, dpi=100)
+    except OSError as error:
+        raise ValueError(f"cannot write plot {path}: {error}") from None
+    finally:
+        plt.close(figure)
+
+
+def run_alternation(args, vdd):
+    record = Record(args.file, vdd, {"bit": "bit"})
+    record.require(ALTERNATION_SPAN, "alternation")
+    bits = record.bits(vdd)
+
+    spans = np.lib.stride_tricks.sliding_window_view(bits, ALTERNATION_SPAN)
+    constant = np.flatnonzero(np.all(spans == spans[:, :1], axis=1))
+    index = int(constant[-1]) + 1 if constant.size else 0
+    if index >= spans.shape[0]:
+        raise ValueError(
+            f"{args.file}: bit never alternates, the last {ALTERNATION_SPAN} "
+            "valid bits are equal"
+        )
+    return [("alternation_index", index)]
+
+
+def run_wakeup(args, vdd):
+    names = {"bit": "bit", **monitor_columns(args.columns)}
+    record = Record(args.file, vdd, names)
+    record.require(WAKE_MIN_SAMPLES, "wakeup")
+    record.bits(vdd)
+
+    pd = record.column("pd")
+    index, fraction = falling_crossings(record.time, pd, vdd / 2)
+    if index.size == 0:
+        raise ValueError(f"{args.file}: pd never falls through {vdd / 2} V")
+    t_pd = record.time[index[0]] + fraction[0] * (
+        record.time[index[0] + 1] - record.time[index[0]]
+    )
+    if t_pd > record.times[0]:
+        raise ValueError(f"{args.file}: pd falls after the first valid sample")
+
+    ibias = record.samples["ibias"]
+    cm1 = record.samples["cm1"]
+    cm2 = record.samples["cm2"]
+    if ibias[-1] == 0:
+        raise ValueError(f"{args.file}: settled ibias monitor is 0 V")
+    ibias_error = ibias / ibias[-1] - 1
+    cm1_error = cm1 - cm1[-1]
+    cm2_error = cm2 - cm2[-1]
+
+    settled = (
+        (np.abs(ibias_error) <= IBIAS_TOLERANCE)
+        & (np.abs(cm1_error) <= CM_TOLERANCE)
+        & (np.abs(cm2_error) <= CM_TOLERANCE)
+    )
+    if not settled.any():
+        raise ValueError(f"{args.file}: no valid sample is settled")
+    t_wake = record.times[int(np.argmax(settled))] - t_pd
+    return [
+        ("t_wake_us", 1e6 * t_wake),
+        ("cm1_error_first_mv", 1000 * cm1_error[0]),
+        ("cm2_error_first_mv", 1000 * cm2_error[0]),
+        ("ibias_error_first_pct", 100 * ibias_error[0]),
+    ]
+
+
+def monitor_columns(text):
+    columns = dict(MONITOR_DEFAULTS)
+    if not text:
+        return columns
+    for item in text.split(","):
+        key, separator, value = item.partition("=")
+        key, value = key.strip(), value.strip()
+        if not separator or key not in MONITOR_DEFAULTS or not value:
+            raise ValueError(
+                f"bad --columns entry {item!r}, expected ibias=NAME, cm1=NAME or cm2=NAME"
+            )
+        columns[key] = value
+    return columns
+
+
+def supply(option):
+    if option is not None:
+        value, source = option, "--vdd"
+    else:
+        text = os.environ.get("SIGNOFF_VDDD")
+        if text is None or not text.strip():
+            return DEFAULT_VDD
+        try:
+            value, source = float(text), "SIGNOFF_VDDD"
+        except ValueError:
+            raise ValueError(f"SIGNOFF_VDDD is not a number: {text!r}") from None
+    if not 0.4 < value < 10:
+        raise ValueError(f"{source} = {value} V is not a usable supply")
+    return value
+
+
+def skip_count(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError("must be 0 or more")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="python3 -m lightshare.post",
+        description="Figures of merit from a modulator wrdata record.",
+    )
+    modes = top.add_subparsers(dest="mode", required=True, metavar="MODE")
+
+    def mode(name, help_text):
+        sub = modes.add_parser(name, help=help_text)
+        sub.add_argument("--vdd", type=float, help="supply for the bit check "
+                         "(default SIGNOFF_VDDD, else 1.8)")
+        return sub
+
+    dc = mode("dc", "sinc2 average of the last 255 valid bits against the input")
+    dc.add_argument("--skip", type=skip_count, default=0, metavar="N")
+    dc.add_argument("--prefix", choices=["dc", "offset"], default="dc")
+
+    ramp = mode("ramp", "worst sinc2 error against a slow input ramp")
+    ramp.add_argument("--skip", type=skip_count, default=40, metavar="N")
+    ramp.add_argument("--delay", type=float, default=0.0, metavar="SAMPLES",
+                      help="signal delay from the input sample to bit")
+    ramp.add_argument("--plot", metavar="PNG")
+
+    mode("alternation", "first valid sample from which every 4 bits alternate")
+
+    wakeup = mode("wakeup", "power-down release to the first settled sample")
+    wakeup.add_argument(
+        "--columns",
+        metavar="ibias=NAME,cm1=NAME,cm2=NAME",
+        help="monitor columns (default v(ibias_mon), v(cm1), v(cm2))",
+    )
+
+    for sub in modes.choices.values():
+        sub.add_argument("file", metavar="FILE")
+    return top
+
+
+RUNNERS = {"dc": run_dc, "ramp": run_ramp, "alternation": run_alternation, "wakeup": run_wakeup}
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        vdd = supply(args.vdd)
+        results = RUNNERS[args.mode](args, vdd)
+    except ValueError as error:
+        print(f"lightshare.post {args.mode}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.9g}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+"""In-band SNDR of a bitstream or any sampled record."""
+
+import numpy as np
+from scipy.signal import windows
+
+# Main-lobe half-width of the 4-term Blackman-Harris window, in bins
+SPREAD = 4
+MIN_SAMPLES = 64
+
+
+def sndr_db(bits, fs, band_hz, tone_hz=None):
+    """SNDR in dB from DC to band_hz, with a 4-term Blackman-Harris window.
+
+    The tone takes the peak bin and SPREAD bins each side. Bins 0..SPREAD
+    hold the DC skirt and are left out. Every other bin up to band_hz counts
+    as noise plus distortion. Without tone_hz the tone is the largest
+    in-band bin above the DC skirt.
+    """
+    x = np.asarray(bits, dtype=float)
+    if x.ndim != 1:
+        raise ValueError(f"record must be 1-D, got shape {x.shape}")
+    if x.size < MIN_SAMPLES:
+        raise ValueError(f"record needs at least {MIN_SAMPLES} samples, got {x.size}")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("record contains non-finite values")
+    if not fs > 0:
+        raise ValueError(f"fs must be positive, got {fs}")
+
+    n = x.size
+    band_bin = int(np.floor(band_hz * n / fs + 1e-9))
+    if band_bin > n // 2:
+        raise ValueError(f"band {band_hz} Hz is above Nyquist ({fs / 2} Hz)")
+    first_bin = SPREAD + 1
+    if band_bin < first_bin + 2 * SPREAD + 1:
+        raise ValueError(
+            f"band {band_hz} Hz spans only {band_bin} bins, too few for "
+            f"a {n}-point record"
+        )
+
+    window = windows.blackmanharris(n, sym=False)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    in_band = power[: band_bin + 1]
+
+    # Tone bin
+    if tone_hz is None:
+        peak = first_bin + int(np.argmax(in_band[first_bin:]))
+    else:
+        nominal = int(round(tone_hz * n / fs))
+        if not first_bin <= nominal <= band_bin:
+            raise ValueError(
+                f"tone {tone_hz} Hz is outside the band "
+                f"({first_bin * fs / n:g} to {band_hz} Hz)"
+            )
+        low = max(first_bin, nominal - 1)
+        high = min(band_bin, nominal + 1)
+        peak = low + int(np.argmax(in_band[low : high + 1]))
+
+    tone = np.zeros(band_bin + 1, dtype=bool)
+    tone[max(first_bin, peak - SPREAD) : peak + SPREAD + 1] = True
+    noise = np.ones(band_bin + 1, dtype=bool)
+    noise[:first_bin] = False
+    noise &= ~tone
+
+    signal_power = in_band[tone].sum()
+    noise_power = in_band[noise].sum()
+    if signal_power <= 0:
+        raise ValueError("no tone power in band")
+    if noise_power <= 0:
+        raise ValueError("no noise power in band, SNDR is unbounded")
+    return float(10 * np.log10(signal_power / noise_power))

@@ -1,0 +1,46 @@
+* integrator 2: samples x1 from o2 in phase 1, closed by the one-stage amplifier in phase 2
+.subckt integrator2 vdda vssa vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
++ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb
+
+* sampling: bottom plates take o2 in phase 1, then are shorted in phase 2
+Xbop o2p b2p p1d p1db vdda vssa tgate
+Xbon o2n b2n p1d p1db vdda vssa tgate
+Xbsh b2p b2n p2d p2db vdda vssa tgate
+
+* sampling capacitors, 400 fF each
+XCs2p s2p b2p sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+XCs2n s2n b2n sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+
+* DAC capacitors, 40 fF each: vcm in phase 1, DAC level in phase 2
+Xfvp vcm f2p p1d p1db vdda vssa tgate_lvt
+Xfvn vcm f2n p1d p1db vdda vssa tgate_lvt
+Xfdp dacp f2p p2d p2db vdda vssa tgate_lvt
+Xfdn dacn f2n p2d p2db vdda vssa tgate_lvt
+XCf2p s2p f2p sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1
+XCf2n s2n f2n sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1
+
+* summing plates park at vcmi in phase 1 and in reset
+Xtsp s2p vcmi p1 p1b vdda vssa tgate
+Xtsn s2n vcmi p1 p1b vdda vssa tgate
+Xrsp s2p vcmi hold holdb vdda vssa tgate
+Xrsn s2n vcmi hold holdb vdda vssa tgate
+
+* amplifier input in phase 2, crossed so that charge carried into
+* integrator 1 opposes x2
+Xap s2p ainn p2 p2b vdda vssa tgate
+Xan s2n ainp p2 p2b vdda vssa tgate
+
+* integrating capacitors, 1 pF each; output plates float in phase 1 for the comparator
+XCi2p s2p x2p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+XCi2n s2n x2n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Xop x2p o1p p2 p2b vdda vssa tgate
+Xon x2n o1n p2 p2b vdda vssa tgate
+
+* wire loads
+Cwb2p b2p vssa 5f
+Cwb2n b2n vssa 5f
+Cws2p s2p vssa 5f
+Cws2n s2n vssa 5f
+Cwx2p x2p vssa 8f
+Cwx2n x2n vssa 8f
+.ends integrator2

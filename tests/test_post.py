@@ -1,0 +1,369 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lightshare.post import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / 256e3
+EDGE = 2e-9
+VDD = 1.8
+PATTERN = [1, 1, 1, -1]  # sinc2 average exactly 0.5
+
+
+# Record writer
+
+def write_record(path, cycles, names=None, invert_clock=False):
+    """Write a wrdata-style record from per-cycle levels.
+
+    Every level changes across the rising clk edge of its cycle and holds
+    through the falling edge, where it is read.
+    """
+    names = names or {}
+    count = len(next(iter(cycles.values())))
+    times, clk, index = [0.0], [0.0], [0]
+    for k in range(count):
+        rise = k * PERIOD + EDGE
+        fall = rise + PERIOD / 2
+        times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        clk += [0.0, VDD, VDD, 0.0]
+        index += [max(k - 1, 0), k, k, k]
+    clk = np.array(clk)
+    if invert_clock:
+        clk = VDD - clk
+    columns = {"time": np.array(times), names.get("clk", "v(clk)"): clk}
+    for name, levels in cycles.items():
+        columns[names.get(name, f"v({name})")] = np.asarray(levels, dtype=float)[index]
+    lines = [" " + "".join(f"{name:<16}" for name in columns)]
+    for row in zip(*columns.values()):
+        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def modulator_cycles(bits, inputs=0.0, reset_cycles=3):
+    """Per-cycle levels for valid bits (+-1) and differential inputs (V)."""
+    bits = np.asarray(bits)
+    inputs = np.broadcast_to(np.asarray(inputs, dtype=float), bits.shape)
+    low = np.zeros(reset_cycles)
+    return {
+        "bit": np.concatenate([low, np.where(bits > 0, VDD, 0.0)]),
+        "inp": np.concatenate([low + 0.9, 0.9 + inputs / 2]),
+        "inn": np.concatenate([low + 0.9, 0.9 - inputs / 2]),
+        "rst": np.concatenate([low + VDD, np.zeros(bits.size)]),
+    }
+
+
+def run(capsys, *argv):
+    code = main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    values = {}
+    for line in out.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return code, values, err
+
+
+def check_fails(capsys, message, *argv):
+    code, values, err = run(capsys, *argv)
+    assert code != 0
+    assert values == {}
+    assert message in err
+
+
+# dc mode
+
+def dc_record(tmp_path, volts, valid=300, flip=False, **options):
+    bits = np.resize(PATTERN, valid)
+    return write_record(tmp_path / "dc.txt", modulator_cycles(-bits if flip else bits, volts), **options)
+
+
+def test_dc_known_average(tmp_path, capsys):
+    code, values, err = run(capsys, "dc", dc_record(tmp_path, 0.404))
+    assert code == 0, err
+    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5}, rel=1e-6)
+
+
+def test_dc_input_is_the_mean_over_the_last_window(tmp_path, capsys):
+    volts = np.where(np.arange(300) < 45, 0.8, 0.404)
+    path = write_record(tmp_path / "dc.txt", modulator_cycles(np.resize(PATTERN, 300), volts))
+    _, values, _ = run(capsys, "dc", path)
+    assert values["input_fs"] == pytest.approx(0.505, rel=1e-6)
+
+
+def test_dc_inverted_bits_are_wrong(tmp_path, capsys):
+    _, values, _ = run(capsys, "dc", dc_record(tmp_path, 0.4, flip=True))
+    assert values["average"] == pytest.approx(-0.5)
+    assert values["dc_error_pct"] == pytest.approx(100.0)
+
+
+def test_dc_rising_edge_read_fails(tmp_path, capsys):
+    # The bit changes across the rising edge, so reading there lands mid-rail
+    path = dc_record(tmp_path, 0.4, invert_clock=True)
+    check_fails(capsys, "from both rails", "dc", path)
+
+
+@pytest.mark.parametrize("volts, offset_mv", [(0.39, 10.0), (0.41, -10.0)])
+def test_offset_prefix_is_signed(tmp_path, capsys, volts, offset_mv):
+    code, values, _ = run(capsys, "dc", "--prefix", "offset", dc_record(tmp_path, volts))
+    assert code == 0
+    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv}, rel=1e-6)
+
+
+def test_dc_skip_and_count(tmp_path, capsys):
+    path = dc_record(tmp_path, 0.4, valid=300)
+    assert run(capsys, "dc", "--skip", 45, path)[0] == 0
+    check_fails(capsys, "needs 301 valid samples, found 300", "dc", "--skip", 46, path)
+    check_fails(capsys, "needs 255 valid samples, found 254", "dc", dc_record(tmp_path, 0.4, valid=254))
+
+
+def test_reset_samples_do_not_count(tmp_path, capsys):
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4, reset_cycles=3)
+    cycles["rst"][150] = VDD  # a second reset pulse restarts the valid samples
+    path = write_record(tmp_path / "pulse.txt", cycles)
+    check_fails(capsys, "found 152", "dc", path)
+
+
+def test_supply_from_environment(tmp_path, capsys, monkeypatch):
+    path = dc_record(tmp_path, 0.4)
+    text = path.read_text().replace("1.80000000e+00", "1.50000000e+00")
+    path.write_text(text)
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    check_fails(capsys, "from both rails", "dc", path)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.5")
+    assert run(capsys, "dc", path)[0] == 0
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert run(capsys, "dc", "--vdd", 1.5, path)[0] == 0
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8V")
+    check_fails(capsys, "SIGNOFF_VDDD", "dc", path)
+
+
+def test_bare_column_names(tmp_path, capsys):
+    bare = {name: name for name in ("clk", "bit", "inp", "inn", "rst")}
+    path = dc_record(tmp_path, 0.404, names=bare)
+    assert path.read_text().split()[:3] == ["time", "clk", "bit"]
+    _, values, _ = run(capsys, "dc", path)
+    assert values["dc_error_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("missing.txt", "no such file"),
+        ("empty.txt", "empty"),
+        ("header_only.txt", "no data rows"),
+        ("garbled.txt", "not a number"),
+        ("short_row.txt", "fields"),
+        ("midrail.txt", "valid bit sample 5"),
+    ],
+)
+def test_bad_files_fail(capsys, case, message):
+    mode = "alternation" if case == "midrail.txt" else "dc"
+    check_fails(capsys, message, mode, CASES / case)
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
+    del cycles["inn"]
+    check_fails(capsys, "no column 'inn'", "dc", write_record(tmp_path / "x.txt", cycles))
+
+
+def test_command_line_exit_codes(tmp_path):
+    path = dc_record(tmp_path, 0.404)
+    environment = {**os.environ, "SIGNOFF_VDDD": ""}
+    good = subprocess.run(
+        [sys.executable, "-m", "lightshare.post", "dc", path],
+        cwd=ROOT, capture_output=True, text=True, env=environment,
+    )
+    assert good.returncode == 0, good.stderr
+    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5"]
+
+    bad = subprocess.run(
+        [sys.executable, "-m", "lightshare.post", "dc", CASES / "garbled.txt"],
+        cwd=ROOT, capture_output=True, text=True, env=environment,
+    )
+    assert bad.returncode == 1
+    assert bad.stdout == ""
+    assert "garbled.txt:5" in bad.stderr
+
+    usage = subprocess.run(
+        [sys.executable, "-m", "lightshare.post", "dc"],
+        cwd=ROOT, capture_output=True, text=True, env=environment,
+    )
+    assert usage.returncode == 2 and usage.stdout == "" and "FILE" in usage.stderr
+
+
+# ramp mode
+
+def flat_ramp_record(tmp_path, deviations, valid=340):
+    levels = np.full(valid, 0.5)
+    for index, deviation in deviations.items():
+        levels[40 + index] += deviation
+    cycles = modulator_cycles(np.resize(PATTERN, valid), FULL_SCALE * levels)
+    return write_record(tmp_path / "ramp.txt", cycles)
+
+
+FULL_SCALE = 0.8
+
+
+@pytest.mark.parametrize(
+    "deviations",
+    [{132: 0.01, 157: -0.02}, {132: -0.02, 157: 0.01}, {132: 0.02, 157: -0.01}, {132: -0.01, 157: 0.02}],
+)
+def test_ramp_reports_worst_window(tmp_path, capsys, deviations):
+    code, values, err = run(capsys, "ramp", flat_ramp_record(tmp_path, deviations))
+    assert code == 0, err
+    assert values == pytest.approx({"ramp_error_pct": 2.0, "windows": 46}, rel=1e-5)
+
+
+def ideal_modulator(levels):
+    """Ideal second-order single-bit loop, levels in units of full scale."""
+    first = second = 0.0
+    bits = np.empty(levels.size, dtype=int)
+    for n, level in enumerate(levels):
+        bit = 1 if second >= 0 else -1
+        first += level - bit
+        second += first - bit
+        bits[n] = bit
+    return bits
+
+
+def test_ramp_from_ideal_loop(tmp_path, capsys):
+    levels = np.linspace(-0.6, 0.6, 420)
+    cycles = modulator_cycles(ideal_modulator(levels), FULL_SCALE * levels)
+    path = write_record(tmp_path / "ramp.txt", cycles)
+    plot = tmp_path / "ramp.png"
+    code, values, err = run(capsys, "ramp", "--plot", plot, path)
+    assert code == 0, err
+    assert values["windows"] == 420 - 40 - 254
+    # A window read against its last sample instead of its centre is 127 * 1.2/419 = 36% FS off
+    assert values["ramp_error_pct"] < 0.5
+
+    data = plot.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")) == (600, 400)
+    assert len(data) < 100_000
+
+
+def test_ramp_delay_alignment(tmp_path, capsys):
+    levels = np.linspace(-0.6, 0.6, 420)
+    late = np.concatenate([np.full(3, levels[0]), levels[:-3]])
+    cycles = modulator_cycles(ideal_modulator(late), FULL_SCALE * levels)
+    path = write_record(tmp_path / "ramp.txt", cycles)
+    code, aligned, err = run(capsys, "ramp", "--delay", "3", path)
+    assert code == 0, err
+    code, plain, err = run(capsys, "ramp", path)
+    assert code == 0, err
+    # three samples of a 1.2 FS ramp over 419 samples is 0.86% FS
+    assert aligned["ramp_error_pct"] < 0.5 < 0.7 < plain["ramp_error_pct"]
+
+
+def test_ramp_delay_before_record_fails(tmp_path, capsys):
+    check_fails(capsys, "reaches before", "ramp", "--skip", "0", "--delay", "200", flat_ramp_record(tmp_path, {}))
+
+
+def test_ramp_needs_a_window(tmp_path, capsys):
+    check_fails(capsys, "needs 295 valid samples, found 294", "ramp", flat_ramp_record(tmp_path, {}, valid=294))
+
+
+# alternation mode
+
+def test_alternation_case_file(capsys):
+    code, values, err = run(capsys, "alternation", CASES / "short_valid.txt")
+    assert code == 0, err
+    assert values == {"alternation_index": 9}
+
+
+@pytest.mark.parametrize(
+    "bits, index",
+    [
+        ([1, -1] * 10, 0),
+        ([-1] * 6 + [1, -1] * 8, 3),
+        ([1, -1] * 5 + [1] * 4 + [-1, 1] * 5, 11),
+        ([1, 1, 1, 1, -1, -1, -1, -1, 1, -1, 1, -1], 5),
+    ],
+)
+def test_alternation_index(tmp_path, capsys, bits, index):
+    path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
+    assert run(capsys, "alternation", path)[1] == {"alternation_index": index}
+
+
+@pytest.mark.parametrize("bits", [[1, -1] * 5 + [-1] * 3, [-1] * 20, [1, -1, 1]])
+def test_alternation_never(tmp_path, capsys, bits):
+    path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
+    code, values, err = run(capsys, "alternation", path)
+    assert code != 0 and values == {} and err
+
+
+# wakeup mode
+
+PD_CYCLE = 2
+RESET_CYCLES = 6
+
+
+def wakeup_record(tmp_path, late=None, valid=12, names=None, ibias=0.05, cm1=0.020, cm2=-0.015):
+    """Monitors start off by the given errors and settle at valid samples 3, 5 and 7.
+
+    late names the monitor that settles last, at sample 7.
+    """
+    order = {"ibias": 3, "cm1": 5, "cm2": 7}
+    if late:
+        order[late], order["cm2"] = order["cm2"], order[late]
+    total = RESET_CYCLES + valid
+    cycles = modulator_cycles([1, -1] * (valid // 2), reset_cycles=RESET_CYCLES)
+    cycles["pd"] = np.where(np.arange(total) < PD_CYCLE, VDD, 0.0)
+    settled = np.arange(total) >= RESET_CYCLES + np.array([[order["ibias"]], [order["cm1"]], [order["cm2"]]])
+    cycles["ibias_mon"] = np.where(settled[0], 0.5, 0.5 * (1 + ibias))
+    cycles["cm1"] = np.where(settled[1], 0.9, 0.9 + cm1)
+    cycles["cm2"] = np.where(settled[2], 0.9, 0.9 + cm2)
+    return write_record(tmp_path / "wake.txt", cycles, names=names)
+
+
+def wake_time(sample):
+    return 1e6 * ((RESET_CYCLES + sample + 0.5) - PD_CYCLE) * PERIOD
+
+
+@pytest.mark.parametrize("late", ["ibias", "cm1", "cm2"])
+def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
+    code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, late))
+    assert code == 0, err
+    assert values == pytest.approx(
+        {"t_wake_us": wake_time(7), "cm1_error_first_mv": 20.0,
+         "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0},
+        rel=1e-5,
+    )
+
+
+@pytest.mark.parametrize(
+    "errors, sample",
+    [
+        ({"ibias": 0.008, "cm1": 0.0, "cm2": 0.0}, 0),
+        ({"ibias": -0.012, "cm1": 0.0, "cm2": 0.0}, 3),
+        ({"ibias": 0.0, "cm1": -0.008, "cm2": 0.0}, 0),
+        ({"ibias": 0.0, "cm1": 0.012, "cm2": 0.0}, 5),
+        ({"ibias": 0.0, "cm1": 0.0, "cm2": 0.008}, 0),
+        ({"ibias": 0.0, "cm1": 0.0, "cm2": -0.012}, 7),
+    ],
+)
+def test_wakeup_tolerances(tmp_path, capsys, errors, sample):
+    _, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, **errors))
+    assert values["t_wake_us"] == pytest.approx(wake_time(sample), rel=1e-6), err
+
+
+def test_wakeup_named_columns(tmp_path, capsys):
+    names = {"ibias_mon": "v(xb.ib)", "cm1": "v(xa.cmfb1)", "cm2": "cmfb2"}
+    path = wakeup_record(tmp_path, names=names)
+    check_fails(capsys, "no column 'v(ibias_mon)'", "wakeup", path)
+    code, values, err = run(capsys, "wakeup", "--columns", "ibias=v(xb.ib),cm1=v(xa.cmfb1),cm2=cmfb2", path)
+    assert code == 0, err
+    assert values["t_wake_us"] == pytest.approx(wake_time(7), rel=1e-6)
+    check_fails(capsys, "--columns", "wakeup", "--columns", "bias=v(x)", path)
+
+
+def test_wakeup_needs_eight_samples(tmp_path, capsys):
+    check_fails(capsys, "needs 8 valid samples, found 6", "wakeup", wakeup_record(tmp_path, valid=6))

@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from lightshare.spectrum import sndr_db
+
+N = 2**16
+FS = 256e3
+BAND = 16e3
+AMPLITUDE = 0.5
+SIGMA = 1e-3
+TONE = 509.37 * FS / N  # between bins, so leakage is exercised
+
+
+def record(tone=TONE, harmonics=(), seed=7):
+    t = np.arange(N) / FS
+    rng = np.random.default_rng(seed)
+    x = 0.1 + AMPLITUDE * np.sin(2 * np.pi * tone * t + 0.3)
+    for order, amplitude in harmonics:
+        x += amplitude * np.sin(2 * np.pi * order * tone * t + 1.1)
+    return x + rng.normal(0, SIGMA, N)
+
+
+def closed_form(distortion_power=0.0):
+    noise_power = SIGMA**2 * 2 * BAND / FS
+    return 10 * np.log10((AMPLITUDE**2 / 2) / (noise_power + distortion_power))
+
+
+def test_white_noise_matches_closed_form():
+    expected = closed_form()
+    assert expected == pytest.approx(60.0, abs=0.01)
+    assert sndr_db(record(), FS, BAND) == pytest.approx(expected, abs=0.5)
+    assert sndr_db(record(), FS, BAND, tone_hz=TONE) == pytest.approx(expected, abs=0.5)
+
+
+def test_half_band_halves_noise():
+    measured = sndr_db(record(), FS, BAND / 2)
+    assert measured == pytest.approx(closed_form() + 10 * np.log10(2), abs=0.5)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 9.0])
+def test_in_band_harmonic_lowers_sndr(ratio):
+    noise_power = SIGMA**2 * 2 * BAND / FS
+    amplitude = np.sqrt(2 * ratio * noise_power)
+    measured = sndr_db(record(harmonics=[(3, amplitude)]), FS, BAND)
+    assert measured == pytest.approx(closed_form(ratio * noise_power), abs=0.5)
+    assert closed_form() - measured == pytest.approx(10 * np.log10(1 + ratio), abs=0.5)
+
+
+def test_out_of_band_harmonic_is_ignored():
+    tone = 1280.3 * FS / N
+    clean = sndr_db(record(tone=tone), FS, BAND)
+    distorted = sndr_db(record(tone=tone, harmonics=[(5, 0.05)]), FS, BAND)
+    assert distorted == pytest.approx(clean, abs=0.05)
+
+
+def test_tone_found_when_not_largest_in_spectrum():
+    # A strong tone above the band must not be taken as the signal
+    t = np.arange(N) / FS
+    x = record() + 2.0 * np.sin(2 * np.pi * 40e3 * t)
+    assert sndr_db(x, FS, BAND) == pytest.approx(closed_form(), abs=0.5)
+
+
+@pytest.mark.parametrize(
+    "bits, fs, band, tone, message",
+    [
+        (np.ones(10), FS, BAND, None, "at least"),
+        (np.full(N, np.nan), FS, BAND, None, "non-finite"),
+        (np.ones(N), 0.0, BAND, None, "fs"),
+        (np.ones(N), FS, 200e3, None, "Nyquist"),
+        (np.ones(N), FS, 20.0, None, "too few"),
+        (np.ones(N), FS, BAND, 20e3, "outside the band"),
+        (np.ones(N), FS, BAND, 1.0, "outside the band"),
+        (np.ones((N, 2)), FS, BAND, None, "1-D"),
+    ],
+)
+def test_bad_input_raises(bits, fs, band, tone, message):
+    with pytest.raises(ValueError, match=message):
+        sndr_db(bits, fs, band, tone_hz=tone)
