@@ -4,7 +4,7 @@ CELLS := amp bias clkgen comparator tgate tgate_lvt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all build main check test signoff clean
+.PHONY: all build main check test signoff clean overrange input-cm o2-load
 
 all: build
 
@@ -21,7 +21,7 @@ build/xschem/%.spice: xschem/%.sch
 main: build
 	signoff sim signoff/modulator.toml mod_ramp --corner tt
 	$(PYTHON) -m lightshare.post ramp --delay 1.5 --plot doc/ramp_tt.png \
-		build/signoff/modulator/spec/mod_ramp/tt/bitstream.txt
+		build/signoff/modulator.sim.mod_ramp/spec/mod_ramp/tt/bitstream.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,21 @@ signoff: build
 	done
 
 check: test signoff
+
+# over-range recovery on transistors at tt, about an hour of one core
+overrange: build
+	signoff sim sweeps/modulator_sweeps.toml overrange --corner tt
+
+# input pair gm against input common mode, slow-cold and fast-hot
+input-cm: build
+	for corner in ss_cold ff_hot; do \
+		signoff sim sweeps/modulator_sweeps.toml input_cm --corner $$corner --schematic \
+			--out build/signoff/input_cm_$$corner || exit 1; \
+	done
+
+# two-stage margin with 0 to 1 pF more on o2 at ss_cold
+o2-load: build
+	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
 
 clean:
 	rm -rf build

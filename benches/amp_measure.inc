@@ -21,7 +21,14 @@ foreach setting 0 1
     else
       alterparam phase_one = 0
     end
+    * neutral guesses for the power-down start of the transient
+    foreach name ainp ainn o1p o1n o2p o2n cm1 cm2 x2p x2n x1p x1n rzp rzn b2p b2n tail foldp foldn topp topn g2p g2n vcmi
+      alterparam ns_$name = 0.6
+    end
     reset
+    foreach tie rfap rfan rfbp rfbn rtap rtan rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn
+      alter $tie = 1e18
+    end
     tran 10n $&t_stop
 
     * transient values at the end of the held phase
@@ -47,6 +54,57 @@ foreach setting 0 1
     meas tran sum_min_n min v(ampinn) from=$&t_rst to=$&t_stop
     let sum_min = min(sum_min_p, sum_min_n)
     set tran_plot = $curplot
+
+    * guesses for the DC solution, then the circuit is parsed again with them
+    let guess = v(ainp)[last]
+    alterparam ns_ainp = $&guess
+    let guess = v(ainn)[last]
+    alterparam ns_ainn = $&guess
+    let guess = v(o1p)[last]
+    alterparam ns_o1p = $&guess
+    let guess = v(o1n)[last]
+    alterparam ns_o1n = $&guess
+    let guess = v(o2p)[last]
+    alterparam ns_o2p = $&guess
+    let guess = v(o2n)[last]
+    alterparam ns_o2n = $&guess
+    let guess = v(cm1s)[last]
+    alterparam ns_cm1 = $&guess
+    let guess = v(cm2s)[last]
+    alterparam ns_cm2 = $&guess
+    let guess = v(x2p)[last]
+    alterparam ns_x2p = $&guess
+    let guess = v(x2n)[last]
+    alterparam ns_x2n = $&guess
+    let guess = v(xint1.x1p)[last]
+    alterparam ns_x1p = $&guess
+    let guess = v(xint1.x1n)[last]
+    alterparam ns_x1n = $&guess
+    let guess = v(xamp.rzp)[last]
+    alterparam ns_rzp = $&guess
+    let guess = v(xamp.rzn)[last]
+    alterparam ns_rzn = $&guess
+    let guess = v(xint2.b2p)[last]
+    alterparam ns_b2p = $&guess
+    let guess = v(xint2.b2n)[last]
+    alterparam ns_b2n = $&guess
+    let guess = v(xamp.tail)[last]
+    alterparam ns_tail = $&guess
+    let guess = v(xamp.foldp)[last]
+    alterparam ns_foldp = $&guess
+    let guess = v(xamp.foldn)[last]
+    alterparam ns_foldn = $&guess
+    let guess = v(xamp.topp)[last]
+    alterparam ns_topp = $&guess
+    let guess = v(xamp.topn)[last]
+    alterparam ns_topn = $&guess
+    let guess = v(xamp.g2p)[last]
+    alterparam ns_g2p = $&guess
+    let guess = v(xamp.g2n)[last]
+    alterparam ns_g2n = $&guess
+    let guess = v(vcmi)[last]
+    alterparam ns_vcmi = $&guess
+    reset
 
     * ties that reproduce the transient in the DC solution. They are 1 GOhm at
     * the summing nodes and 100 MOhm elsewhere, not 1 TOhm: off switches leak

@@ -4,13 +4,14 @@
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
-.param fast=0 phase_one=1
+.param fast=0 phase_one=1 c_o2_extra=0 vin=0 stretch=0
 .param fs={fast > 0.5 ? 1.024e6 : 256e3} period={1/fs} edge=2n t_pd=2u
 * reset lasts as long as the wake-up sequence holds it at each speed
 .param reset_periods={fast > 0.5 ? 24 : 6} run_periods={fast > 0.5 ? 32 : 8}
 .param t_rst={t_pd+reset_periods*period+period/4}
+.param t_first={t_pd+(reset_periods+1)*period}
 .param t_stop={t_pd+(reset_periods+run_periods+0.5+0.5*phase_one)*period-5n}
-.csparam t_stop={t_stop} t_rst={t_rst}
+.csparam t_stop={t_stop} t_rst={t_rst} t_first={t_first} period={period}
 
 * supplies, references and input
 Vdda vdda 0 {vdd}
@@ -24,12 +25,16 @@ Crefn refn 0 100n
 Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 10
 Cvcm vcm 0 100n
-Rinp vcm inp 1k
-Rinn vcm inn 1k
+Vinp inp_src 0 {0.9+vin/2}
+Vinn inn_src 0 {0.9-vin/2}
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
 
 * the record ends just before the phase under test would end; DC values are
 * that phase, which the operating point and AC runs use
-Vclk clk_src 0 DC {vddd*phase_one} PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
+Vclk clk_run 0 DC {vddd*phase_one} PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
+* with stretch set, the first phase 1 after reset lasts a whole period
+Vstretch clk_src clk_run PWL(0 0 {t_first} 0 {t_first+edge} {stretch*vddd} {t_first+period/2-edge} {stretch*vddd} {t_first+period/2} 0)
 Rclk clk_src clk 100
 Vpd pd_src 0 DC 0 PWL(0 {vddd} {t_pd} {vddd} {t_pd+edge} 0)
 Rpd pd_src pd 100
@@ -51,6 +56,9 @@ Cwap ainp 0 10f
 Cwan ainn 0 10f
 Cwo2p o2p 0 20f
 Cwo2n o2n 0 20f
+* extra load for the margin sweep, zero in every CI run
+Cxo2p o2p 0 {c_o2_extra+1e-18}
+Cxo2n o2n 0 {c_o2_extra+1e-18}
 Cwo1p o1p 0 15f
 Cwo1n o1n 0 15f
 Cbit bit 0 20f
@@ -103,3 +111,11 @@ Rtbp xint2.b2p tbp 1e18
 Vtbp tbp 0 0
 Rtbn xint2.b2n tbn 1e18
 Vtbn tbn 0 0
+
+* operating-point guesses, set from the transient before the DC solution;
+* without them the solver can settle on a railed state of the open CM loops
+.param ns_ainp=0.6 ns_ainn=0.6 ns_o1p=0.6 ns_o1n=0.6 ns_o2p=0.6 ns_o2n=0.6 ns_cm1=0.6 ns_cm2=0.6 ns_x2p=0.6 ns_x2n=0.6 ns_x1p=0.6 ns_x1n=0.6
+.param ns_rzp=0.6 ns_rzn=0.6 ns_b2p=0.6 ns_b2n=0.6 ns_tail=0.6 ns_foldp=0.6 ns_foldn=0.6 ns_topp=0.6 ns_topn=0.6 ns_g2p=0.6 ns_g2n=0.6 ns_vcmi=0.6
+.nodeset v(ainp)={ns_ainp} v(ainn)={ns_ainn} v(o1p)={ns_o1p} v(o1n)={ns_o1n} v(o2p)={ns_o2p} v(o2n)={ns_o2n} v(cm1s)={ns_cm1} v(cm2s)={ns_cm2}
+.nodeset v(x2p)={ns_x2p} v(x2n)={ns_x2n} v(xint1.x1p)={ns_x1p} v(xint1.x1n)={ns_x1n} v(xamp.rzp)={ns_rzp} v(xamp.rzn)={ns_rzn} v(xint2.b2p)={ns_b2p} v(xint2.b2n)={ns_b2n}
+.nodeset v(xamp.tail)={ns_tail} v(xamp.foldp)={ns_foldp} v(xamp.foldn)={ns_foldn} v(xamp.topp)={ns_topp} v(xamp.topn)={ns_topn} v(xamp.g2p)={ns_g2p} v(xamp.g2n)={ns_g2n} v(vcmi)={ns_vcmi}

@@ -1,6 +1,7 @@
 mod_dc: whole modulator at a DC input of 0.3 V (37.5% of full scale), 256 kHz
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=300 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
+.param fs=256k periods=300 reset_periods=6 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
 .include $ROOT/benches/modulator_sources.inc
+.include $ROOT/benches/input_ramp.inc
 .include $ROOT/benches/modulator_record.inc
 .end

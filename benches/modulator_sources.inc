@@ -1,10 +1,11 @@
-* surroundings of the whole-modulator benches; the deck sets
-* fs, periods, t_pd, vin_start, vin_stop and fast before including it
+* surroundings of the whole-modulator benches; the deck sets fs, periods,
+* reset_periods, t_pd and fast before including it, and drives inp_src and
+* inn_src
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/modulator.spice
 
-.param period={1/fs} t_rst={t_pd+6*period+period/4} t_stop={t_pd+(periods+0.5)*period}
+.param period={1/fs} t_rst={t_pd+reset_periods*period+period/4} t_stop={t_pd+(periods+0.5)*period}
 .param edge=2n
 
 * supplies
@@ -22,12 +23,6 @@ Vvcm vcm_src 0 0.9
 Rvcm vcm_src vcm 10
 Cvcm vcm 0 100n
 
-* differential input through 1 kOhm a pin, a ramp from vin_start to vin_stop
-Vinp inp_src 0 PWL(0 {0.9+vin_start/2} {t_rst} {0.9+vin_start/2} {t_stop} {0.9+vin_stop/2})
-Vinn inn_src 0 PWL(0 {0.9-vin_start/2} {t_rst} {0.9-vin_start/2} {t_stop} {0.9-vin_stop/2})
-Rinp inp_src inp 1k
-Rinn inn_src inn 1k
-
 * clock stopped low in power-down, pins through 100 Ohm with 2 ns edges
 Vclk clk_src 0 PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
 Rclk clk_src clk 100
@@ -37,6 +32,10 @@ Vrst rst_src 0 PWL(0 {vddd} {t_rst} {vddd} {t_rst+edge} 0)
 Rrst rst_src rst 100
 Vfast fast_src 0 {fast*vddd}
 Rfast fast_src fast 100
+
+* input through 1 kOhm a pin
+Rinp inp_src inp 1k
+Rinn inn_src inn 1k
 
 Xmod vdda 0 vddd 0 inp inn refp refn vcm clk fast pd rst bit modulator
 

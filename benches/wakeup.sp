@@ -1,8 +1,9 @@
 wakeup: power-down release to the first valid sample, CMFB sense capacitors started at 0 V and at vdda
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=40 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
+.param fs=256k periods=40 reset_periods=6 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
 .param sense_start=0
 .include $ROOT/benches/modulator_sources.inc
+.include $ROOT/benches/input_ramp.inc
 .ic v(xmod.cm1)={sense_start*vdd} v(xmod.cm2)={sense_start*vdd}
 .save v(pd) v(clk) v(rst) v(bit) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
 + @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
@@ -12,8 +13,8 @@ wakeup: power-down release to the first valid sample, CMFB sense capacitors star
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach start low high
-  if $start eq high
+foreach start 0 1
+  if $start = 1
     alterparam sense_start = 1
     reset
   end
@@ -21,7 +22,7 @@ foreach start low high
   let ibias = @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] + @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
   let cm1 = (v(xmod.o1p) + v(xmod.o1n))/2
   let cm2 = (v(xmod.o2p) + v(xmod.o2n))/2
-  wrdata wakeup_$start.txt v(pd) v(clk) v(rst) v(bit) ibias cm1 cm2
+  wrdata wakeup_{$start}.txt v(pd) v(clk) v(rst) v(bit) ibias cm1 cm2
 end
 .endc
 .end

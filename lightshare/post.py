@@ -24,6 +24,7 @@ ALTERNATION_SPAN = 4
 WAKE_MIN_SAMPLES = 8
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
+RECOVERY_TOLERANCE = 0.01
 MONITOR_DEFAULTS = {"ibias": "v(ibias_mon)", "cm1": "v(cm1)", "cm2": "v(cm2)"}
 
 
@@ -132,6 +133,37 @@ def plot_ramp(path, level, output, centre):
         raise ValueError(f"cannot write plot {path}: {error}") from None
     finally:
         plt.close(figure)
+
+
+def run_recovery(args, vdd):
+    record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
+    record.require(args.skip + TAPS, f"recovery with --skip {args.skip}")
+    bits = record.bits(vdd)[args.skip :]
+    level = record.input_fs()[args.skip :]
+    output = sinc2_filter(bits)
+
+    # steps are where the input moves by more than the tolerance between samples
+    steps = [int(k) for k in np.flatnonzero(np.abs(np.diff(level)) > RECOVERY_TOLERANCE) + 1]
+    if not steps:
+        raise ValueError(f"{args.file}: the input has no step to recover from")
+    ends = steps[1:] + [level.size]
+    results = []
+    worst = 0
+    for number, (step, end) in enumerate(zip(steps, ends), start=1):
+        target = float(np.median(level[step:end]))
+        # window i ends at sample i + TAPS - 1 and sees the input delay samples late
+        first = step + int(np.ceil(args.delay))
+        last = end - TAPS + 1
+        if last <= first:
+            raise ValueError(f"{args.file}: step {number} at sample {step} leaves no full window")
+        inside = np.abs(output[first:last] - target) <= RECOVERY_TOLERANCE
+        outside = np.flatnonzero(~inside)
+        settled = first + (int(outside[-1]) + 1 if outside.size else 0)
+        samples = settled + TAPS - 1 - step if settled < last else -1
+        results.append((f"recovery_step{number}_samples", samples))
+        worst = samples if samples < 0 or worst < 0 else max(worst, samples)
+    results.append(("recovery_samples", worst))
+    return results
 
 
 def run_alternation(args, vdd):
@@ -252,6 +284,10 @@ def parser():
                       help="signal delay from the input sample to bit")
     ramp.add_argument("--plot", metavar="PNG")
 
+    recovery = mode("recovery", "samples from each input step until the sinc2 output stays within 1% FS")
+    recovery.add_argument("--skip", type=skip_count, default=0, metavar="N")
+    recovery.add_argument("--delay", type=float, default=0.0, metavar="SAMPLES")
+
     mode("alternation", "first valid sample from which every 4 bits alternate")
 
     wakeup = mode("wakeup", "power-down release to the first settled sample")
@@ -266,7 +302,13 @@ def parser():
     return top
 
 
-RUNNERS = {"dc": run_dc, "ramp": run_ramp, "alternation": run_alternation, "wakeup": run_wakeup}
+RUNNERS = {
+    "dc": run_dc,
+    "ramp": run_ramp,
+    "recovery": run_recovery,
+    "alternation": run_alternation,
+    "wakeup": run_wakeup,
+}
 
 
 def main(argv=None):

@@ -271,6 +271,51 @@ def test_ramp_needs_a_window(tmp_path, capsys):
     check_fails(capsys, "needs 295 valid samples, found 294", "ramp", flat_ramp_record(tmp_path, {}, valid=294))
 
 
+# recovery mode
+
+def stepped_levels():
+    return np.concatenate([np.full(300, 0.9), np.full(700, 0.5)])
+
+
+def test_recovery_after_a_step(tmp_path, capsys):
+    levels = stepped_levels()
+    cycles = modulator_cycles(ideal_modulator(levels), FULL_SCALE * levels)
+    code, values, err = run(capsys, "recovery", write_record(tmp_path / "step.txt", cycles))
+    assert code == 0, err
+    # an ideal loop needs one window length after the step, and a little noise margin
+    assert 254 <= values["recovery_step1_samples"] <= 300
+    assert values["recovery_samples"] == values["recovery_step1_samples"]
+
+
+def test_recovery_never(tmp_path, capsys):
+    levels = stepped_levels()
+    bits = ideal_modulator(levels)
+    bits[300:] = 1
+    cycles = modulator_cycles(bits, FULL_SCALE * levels)
+    code, values, err = run(capsys, "recovery", write_record(tmp_path / "stuck.txt", cycles))
+    assert code == 0, err
+    assert values["recovery_step1_samples"] == -1 and values["recovery_samples"] == -1
+
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_recovery_reports_the_slower_step(tmp_path, capsys, slow):
+    levels = np.concatenate([np.full(300, 0.9), np.full(700, 0.5), np.full(700, -0.3)])
+    step = 300 if slow == 1 else 1000
+    bits = ideal_modulator(levels)
+    bits[step:step + 100] = 1
+    bits[step + 100:] = ideal_modulator(levels[step + 100:])
+    cycles = modulator_cycles(bits, FULL_SCALE * levels)
+    code, values, err = run(capsys, "recovery", write_record(tmp_path / "two.txt", cycles))
+    assert code == 0, err
+    fast = 3 - slow
+    assert values[f"recovery_step{slow}_samples"] > values[f"recovery_step{fast}_samples"] + 50
+    assert values["recovery_samples"] == values[f"recovery_step{slow}_samples"]
+
+
+def test_recovery_needs_a_step(tmp_path, capsys):
+    check_fails(capsys, "no step", "recovery", flat_ramp_record(tmp_path, {}))
+
+
 # alternation mode
 
 def test_alternation_case_file(capsys):

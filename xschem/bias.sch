@@ -183,8 +183,8 @@ C {devices/lab_pin.sym} 1820 230 0 0 {name=l121 lab=vssa}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l122 lab=fastb}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l123 lab=vssa}
 T {leg off} 1840 235 0 0 0.2 0.2 {}
-T {vcmi divider, 5/18 of vdda, 1.4 uA} 2460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2460 -300 0 0 {name=MPV L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vcmi divider, 5/18 of vdda, 5 uA for a stiff vcmi in reset} 2460 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -300 0 0 {name=MPV L=0.25 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -330 0 0 {name=l124 lab=vdda}
 C {devices/lab_pin.sym} 2480 -270 0 0 {name=l125 lab=div_top}
 C {devices/lab_pin.sym} 2440 -300 0 0 {name=l126 lab=pd}
@@ -201,76 +201,76 @@ C {devices/lab_pin.sym} 3000 -270 0 0 {name=l133 lab=vssa}
 C {devices/lab_pin.sym} 2960 -300 0 0 {name=l134 lab=pd}
 C {devices/lab_pin.sym} 3000 -300 0 0 {name=l135 lab=vssa}
 T {both caps empty in pd} 3020 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2480 -100 0 0 {name=RV1 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2480 -100 0 0 {name=RV1 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2480 -130 0 0 {name=l136 lab=div_top}
 C {devices/lab_pin.sym} 2480 -70 0 0 {name=l137 lab=div1}
 C {devices/lab_pin.sym} 2460 -100 0 0 {name=l138 lab=vssa}
 T {13 units over 5} 2510 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2580 -100 0 0 {name=RV2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 -100 0 0 {name=RV2 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2580 -130 0 0 {name=l139 lab=div1}
 C {devices/lab_pin.sym} 2580 -70 0 0 {name=l140 lab=div2}
 C {devices/lab_pin.sym} 2560 -100 0 0 {name=l141 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2680 -100 0 0 {name=RV3 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2680 -100 0 0 {name=RV3 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2680 -130 0 0 {name=l142 lab=div2}
 C {devices/lab_pin.sym} 2680 -70 0 0 {name=l143 lab=div3}
 C {devices/lab_pin.sym} 2660 -100 0 0 {name=l144 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2780 -100 0 0 {name=RV4 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2780 -100 0 0 {name=RV4 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 -130 0 0 {name=l145 lab=div3}
 C {devices/lab_pin.sym} 2780 -70 0 0 {name=l146 lab=div4}
 C {devices/lab_pin.sym} 2760 -100 0 0 {name=l147 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2880 -100 0 0 {name=RV5 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 -100 0 0 {name=RV5 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2880 -130 0 0 {name=l148 lab=div4}
 C {devices/lab_pin.sym} 2880 -70 0 0 {name=l149 lab=div5}
 C {devices/lab_pin.sym} 2860 -100 0 0 {name=l150 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2980 -100 0 0 {name=RV6 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2980 -100 0 0 {name=RV6 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2980 -130 0 0 {name=l151 lab=div5}
 C {devices/lab_pin.sym} 2980 -70 0 0 {name=l152 lab=div6}
 C {devices/lab_pin.sym} 2960 -100 0 0 {name=l153 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3080 -100 0 0 {name=RV7 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3080 -100 0 0 {name=RV7 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3080 -130 0 0 {name=l154 lab=div6}
 C {devices/lab_pin.sym} 3080 -70 0 0 {name=l155 lab=div7}
 C {devices/lab_pin.sym} 3060 -100 0 0 {name=l156 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3180 -100 0 0 {name=RV8 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3180 -100 0 0 {name=RV8 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3180 -130 0 0 {name=l157 lab=div7}
 C {devices/lab_pin.sym} 3180 -70 0 0 {name=l158 lab=div8}
 C {devices/lab_pin.sym} 3160 -100 0 0 {name=l159 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3280 -100 0 0 {name=RV9 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3280 -100 0 0 {name=RV9 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3280 -130 0 0 {name=l160 lab=div8}
 C {devices/lab_pin.sym} 3280 -70 0 0 {name=l161 lab=div9}
 C {devices/lab_pin.sym} 3260 -100 0 0 {name=l162 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2480 40 0 0 {name=RV10 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2480 40 0 0 {name=RV10 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2480 10 0 0 {name=l163 lab=div9}
 C {devices/lab_pin.sym} 2480 70 0 0 {name=l164 lab=div10}
 C {devices/lab_pin.sym} 2460 40 0 0 {name=l165 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2580 40 0 0 {name=RV11 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 40 0 0 {name=RV11 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2580 10 0 0 {name=l166 lab=div10}
 C {devices/lab_pin.sym} 2580 70 0 0 {name=l167 lab=div11}
 C {devices/lab_pin.sym} 2560 40 0 0 {name=l168 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2680 40 0 0 {name=RV12 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2680 40 0 0 {name=RV12 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2680 10 0 0 {name=l169 lab=div11}
 C {devices/lab_pin.sym} 2680 70 0 0 {name=l170 lab=div12}
 C {devices/lab_pin.sym} 2660 40 0 0 {name=l171 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2780 40 0 0 {name=RV13 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2780 40 0 0 {name=RV13 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2780 10 0 0 {name=l172 lab=div12}
 C {devices/lab_pin.sym} 2780 70 0 0 {name=l173 lab=vcmi}
 C {devices/lab_pin.sym} 2760 40 0 0 {name=l174 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2880 40 0 0 {name=RV14 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2880 40 0 0 {name=RV14 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2880 10 0 0 {name=l175 lab=vcmi}
 C {devices/lab_pin.sym} 2880 70 0 0 {name=l176 lab=div14}
 C {devices/lab_pin.sym} 2860 40 0 0 {name=l177 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 2980 40 0 0 {name=RV15 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2980 40 0 0 {name=RV15 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2980 10 0 0 {name=l178 lab=div14}
 C {devices/lab_pin.sym} 2980 70 0 0 {name=l179 lab=div15}
 C {devices/lab_pin.sym} 2960 40 0 0 {name=l180 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3080 40 0 0 {name=RV16 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3080 40 0 0 {name=RV16 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3080 10 0 0 {name=l181 lab=div15}
 C {devices/lab_pin.sym} 3080 70 0 0 {name=l182 lab=div16}
 C {devices/lab_pin.sym} 3060 40 0 0 {name=l183 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3180 40 0 0 {name=RV17 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3180 40 0 0 {name=RV17 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3180 10 0 0 {name=l184 lab=div16}
 C {devices/lab_pin.sym} 3180 70 0 0 {name=l185 lab=div17}
 C {devices/lab_pin.sym} 3160 40 0 0 {name=l186 lab=vssa}
-C {sky130_fd_pr/res_high_po.sym} 3280 40 0 0 {name=RV18 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3280 40 0 0 {name=RV18 W=0.35 L=19.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3280 10 0 0 {name=l187 lab=div17}
 C {devices/lab_pin.sym} 3280 70 0 0 {name=l188 lab=vssa}
 C {devices/lab_pin.sym} 3260 40 0 0 {name=l189 lab=vssa}

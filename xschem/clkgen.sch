@@ -488,10 +488,10 @@ C {devices/lab_pin.sym} 20 2210 0 0 {name=l369 lab=cclkb}
 C {devices/lab_pin.sym} -20 2240 0 0 {name=l370 lab=ckd}
 C {devices/lab_pin.sym} 20 2270 0 0 {name=l371 lab=cc_s1}
 C {devices/lab_pin.sym} 20 2240 0 0 {name=l372 lab=vssd}
-T {cclk gated by hold} 30 2180 0 0 0 0.2 0.2 {}
+T {cclk waits for p1, so that s2 is parked at vcmi and the comparator kick lands on the full 1 pF of Ci2; gated by hold} 30 2180 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2240 0 0 {name=MNccb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2210 0 0 {name=l373 lab=cc_s1}
-C {devices/lab_pin.sym} 180 2240 0 0 {name=l374 lab=p2db}
+C {devices/lab_pin.sym} 180 2240 0 0 {name=l374 lab=p1d}
 C {devices/lab_pin.sym} 220 2270 0 0 {name=l375 lab=cc_s2}
 C {devices/lab_pin.sym} 220 2240 0 0 {name=l376 lab=vssd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2240 0 0 {name=MNccc L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 620 2270 0 0 {name=l383 lab=cclkb}
 C {devices/lab_pin.sym} 620 2240 0 0 {name=l384 lab=vddd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2240 0 0 {name=MPccb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2210 0 0 {name=l385 lab=vddd}
-C {devices/lab_pin.sym} 780 2240 0 0 {name=l386 lab=p2db}
+C {devices/lab_pin.sym} 780 2240 0 0 {name=l386 lab=p1d}
 C {devices/lab_pin.sym} 820 2270 0 0 {name=l387 lab=cclkb}
 C {devices/lab_pin.sym} 820 2240 0 0 {name=l388 lab=vddd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2240 0 0 {name=MPccc L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

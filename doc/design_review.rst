@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases through it and reported only faults they could show. A second review of the plan and the specification added the case C1. This table keeps each fault, what was done about it, and the test or run that covers it. Results quoted here come from the CI sign-off run named in the README (schematic netlists with estimated wire loads, no layout yet) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - A PMOS pair at a 0.9 V input common mode has no headroom at the slow, cold corner.
+     - high
+     - The summing nodes work at vcmi (0.5 V from the bias block) and the pair is pfet_01v8_lvt. Budget: tail source-drain voltage 0.15 V or more, summing node above 0 V during the phase-1 step.
+     - amp_ac prints ``tail_vsd_v`` and ``sum_min_v`` at every corner and both speed settings, held by the project rows ``tail_headroom`` and ``summing_node_floor``. ``make input-cm`` sweeps the input common mode from 0.2 to 1.0 V at ss_cold and ff_hot and prints gm1.
+   * - R2
+     - Transmission gates passing 0.9 V do not conduct at ss_cold, which puts a pole inside the integrator 1 loop.
+     - high
+     - Summing-side switches pass vcmi and output switches pass o1 and o2 (0.63 to 0.8 V), where the NMOS half conducts. Input and DAC switches are low-threshold gates.
+     - benches/tgate.sp prints on-resistance against passed level at every corner, and the row ``loop_switch_ron`` holds the loop switch to 1.4 kOhm from 0.45 to 0.7 V. amp_ac, amp_loop and every modulator bench use the real switch instances.
+   * - R3
+     - The common-mode loops converge by refresh steps and cannot be within 10 mV by the first valid sample.
+     - high
+     - While hold (pd or rst) is high each sense capacitor is held across its own refresh levels. The references behind those levels are made stiffer in hold by switching in three more replica copies, so that the clamps cannot drag them.
+     - wakeup starts the sense capacitors at 0 V and at vdda (``.ic``) and prints both common-mode errors at the first valid sample against their settled values, with the wake-up time, at every corner.
+   * - R4
+     - The two-stage load is about 3.3 pF at ss_cold, and the second pole falls too close to the crossover.
+     - medium
+     - Cc is 3 pF with a res_high_po nulling resistor (about 8.7 kOhm) in series with its switch, and the second stage is sized for 6 uA a side in weak inversion.
+     - amp_loop at every corner and both speed settings. ``make o2-load`` adds 0, 0.5 and 1 pF on o2 and prints the two-stage margin at ss_cold.
+   * - R5
+     - A balanced StrongARM and SR latch stay at mid-rail in a noiseless simulation, join refp and refn, and keep the loop balanced.
+     - medium
+     - Reset holds the comparator in precharge and sets the latch with bit low.
+     - Every post script fails when bit is more than 0.2 V from a rail at a read. The row ``reset_alternation`` runs the zero-input record at tt and ss_cold and requires every four bits to hold both values within 10 samples of rst falling.
+   * - R6
+     - Beyond full scale, charge carried from integrator 2 can lock the loop.
+     - high
+     - Integrator 2's summing nodes reach the amplifier crossed (s2p to inn), so the carried charge opposes x2 in integrator 1.
+     - ``make overrange``: transistors at tt, 105% FS for 300 samples, then 90% and 50% FS; the recovery of the sinc-squared output to within 1% FS is printed for each step.
+   * - R7
+     - AC benches leave capacitor-only nodes where gmin puts them, so the gain and margins describe another circuit.
+     - high
+     - amp_ac and amp_loop tie those nodes to the values at the end of a settled transient of the same corner. The ties are 1 GOhm at the summing nodes and 100 MOhm elsewhere rather than 1 TOhm, because off switches leak tens of picoamperes into the CMFB nodes (see notes/ac-tie-leakage.md).
+     - Both benches print the worst node difference between the operating point and the transient, held to 5 mV by the rows ``ac_operating_point`` and ``loop_operating_point``.
+   * - R8
+     - A transistor period was estimated at 3 to 4.5 s of CPU, which puts CI near an hour.
+     - medium
+     - Records are 300 periods for DC points and 420 for the ramp, each DC point and mismatch sample its own job.
+     - The README records the CPU seconds per period of 50 periods of mod_dc at tt and the projected CI time.
+   * - C1
+     - With fast high at the slow, cold corner the doubled currents could cost the first stage its headroom or integrator 2 its settling, while every binding row runs at 256 kHz.
+     - medium
+     - amp_ac and amp_loop run both speed settings and print the worse figure under the row name, each setting under its own name. The whole modulator runs a DC point at 1.024 MHz at ss_cold.
+     - Row ``function_fast`` (mod_dc_fast at ss_cold) and the speed-setting figures of amp_ac and amp_loop.
