@@ -4,7 +4,7 @@ CELLS := amp bias clkgen comparator tgate tgate_lvt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all build main check test signoff clean overrange input-cm o2-load
+.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost
 
 all: build
 
@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 main: build
 	signoff sim signoff/modulator.toml mod_ramp --corner tt
-	$(PYTHON) -m lightshare.post ramp --delay 1.5 --plot doc/ramp_tt.png \
+	$(PYTHON) -m lightshare.post ramp --delay 1.5 --every 20 --plot doc/ramp_tt.png \
 		build/signoff/modulator.sim.mod_ramp/spec/mod_ramp/tt/bitstream.txt
 
 test:
@@ -48,6 +48,13 @@ input-cm: build
 # two-stage margin with 0 to 1 pF more on o2 at ss_cold
 o2-load: build
 	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
+
+# CPU seconds of one sample period: 50 periods of mod_dc at tt on one thread,
+# model loading and power-down included
+cpu-cost: build
+	/usr/bin/time -f '%U' -o build/cpu_cost.txt \
+		signoff sim signoff/modulator.toml mod_dc --corner tt --at periods=50 --out build/signoff/cpu_cost
+	@awk '{printf "cpu_s_per_period = %.2f\n", $$1 / 50}' build/cpu_cost.txt
 
 clean:
 	rm -rf build

@@ -20,7 +20,10 @@ from lightshare.decimate import TAPS, sinc2_average, sinc2_filter
 
 FULL_SCALE = 0.8
 DEFAULT_VDD = 1.8
-ALTERNATION_SPAN = 4
+# The loop's idle patterns near zero input (1100, 11110000) hold runs of up to
+# five equal bits, so a window of six always holds both values unless the
+# loop or the latch is stuck.
+ALTERNATION_SPAN = 6
 WAKE_MIN_SAMPLES = 8
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
@@ -74,11 +77,16 @@ class Record:
             )
 
 
-def run_dc(args, vdd):
+def bits_and_input(args, vdd, mode):
+    """Valid bits and input in full-scale units, after --skip."""
     record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
-    record.require(args.skip + TAPS, f"dc with --skip {args.skip}")
-    bits = record.bits(vdd)[args.skip :]
-    level = record.input_fs()[args.skip :][-TAPS:]
+    record.require(args.skip + TAPS, f"{mode} with --skip {args.skip}")
+    return record.bits(vdd)[args.skip :], record.input_fs()[args.skip :]
+
+
+def run_dc(args, vdd):
+    bits, level = bits_and_input(args, vdd, "dc")
+    level = level[-TAPS:]
 
     average = sinc2_average(bits)
     input_fs = float(np.mean(level))
@@ -90,10 +98,7 @@ def run_dc(args, vdd):
 
 
 def run_ramp(args, vdd):
-    record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
-    record.require(args.skip + TAPS, f"ramp with --skip {args.skip}")
-    bits = record.bits(vdd)[args.skip :]
-    level = record.input_fs()[args.skip :]
+    bits, level = bits_and_input(args, vdd, "ramp")
 
     # The loop passes the input to bit with a fixed delay, so each window is
     # compared with the input that far before its centre.
@@ -106,11 +111,15 @@ def run_ramp(args, vdd):
     error_pct = 100 * float(np.max(np.abs(output - reference)))
 
     if args.plot:
-        plot_ramp(args.plot, level, output, centre)
-    return [("ramp_error_pct", error_pct), ("windows", output.size)]
+        plot_ramp(args.plot, output, reference, centre)
+    results = [("ramp_error_pct", error_pct), ("windows", output.size)]
+    for index in range(0, output.size, args.every) if args.every else ():
+        results.append((f"window_{index}_output_fs", float(output[index])))
+        results.append((f"window_{index}_input_fs", float(reference[index])))
+    return results
 
 
-def plot_ramp(path, level, output, centre):
+def plot_ramp(path, output, reference, centre):
     try:
         import matplotlib
 
@@ -119,13 +128,18 @@ def plot_ramp(path, level, output, centre):
     except ImportError:
         raise ValueError("--plot needs matplotlib") from None
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.plot(np.arange(level.size), level, label="input", linewidth=1)
-    axes.plot(centre + np.arange(output.size), output, label="sinc2 output", linewidth=1)
-    axes.set_xlabel("valid sample after skip")
-    axes.set_ylabel("level (full scale)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend()
+    sample = centre + np.arange(output.size)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [2, 1]})
+    top.plot(sample, reference, label="input, delayed", linewidth=1)
+    top.plot(sample, output, label="sinc2 output", linewidth=1)
+    top.set_ylabel("level (full scale)")
+    top.legend()
+    bottom.plot(sample, 100 * (output - reference), linewidth=1, color="black")
+    bottom.set_ylabel("error (% FS)")
+    bottom.set_xlabel("window centre, valid sample after skip")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     try:
         figure.savefig(path, dpi=100)
@@ -136,10 +150,7 @@ def plot_ramp(path, level, output, centre):
 
 
 def run_recovery(args, vdd):
-    record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
-    record.require(args.skip + TAPS, f"recovery with --skip {args.skip}")
-    bits = record.bits(vdd)[args.skip :]
-    level = record.input_fs()[args.skip :]
+    bits, level = bits_and_input(args, vdd, "recovery")
     output = sinc2_filter(bits)
 
     # steps are where the input moves by more than the tolerance between samples
@@ -168,15 +179,15 @@ def run_recovery(args, vdd):
 
 def run_alternation(args, vdd):
     record = Record(args.file, vdd, {"bit": "bit"})
-    record.require(ALTERNATION_SPAN, "alternation")
+    record.require(args.span, "alternation")
     bits = record.bits(vdd)
 
-    spans = np.lib.stride_tricks.sliding_window_view(bits, ALTERNATION_SPAN)
+    spans = np.lib.stride_tricks.sliding_window_view(bits, args.span)
     constant = np.flatnonzero(np.all(spans == spans[:, :1], axis=1))
     index = int(constant[-1]) + 1 if constant.size else 0
     if index >= spans.shape[0]:
         raise ValueError(
-            f"{args.file}: bit never alternates, the last {ALTERNATION_SPAN} "
+            f"{args.file}: bit never alternates, the last {args.span} "
             "valid bits are equal"
         )
     return [("alternation_index", index)]
@@ -283,12 +294,16 @@ def parser():
     ramp.add_argument("--delay", type=float, default=0.0, metavar="SAMPLES",
                       help="signal delay from the input sample to bit")
     ramp.add_argument("--plot", metavar="PNG")
+    ramp.add_argument("--every", type=skip_count, default=0, metavar="N",
+                      help="also print the output and input of every Nth window")
 
     recovery = mode("recovery", "samples from each input step until the sinc2 output stays within 1% FS")
     recovery.add_argument("--skip", type=skip_count, default=0, metavar="N")
     recovery.add_argument("--delay", type=float, default=0.0, metavar="SAMPLES")
 
-    mode("alternation", "first valid sample from which every 4 bits alternate")
+    alternation = mode("alternation", "first valid sample from which every span of bits holds both values")
+    alternation.add_argument("--span", type=int, choices=range(2, 65), default=ALTERNATION_SPAN,
+                             metavar="N", help=f"bits in a window (default {ALTERNATION_SPAN})")
 
     wakeup = mode("wakeup", "power-down release to the first settled sample")
     wakeup.add_argument(

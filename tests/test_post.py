@@ -263,6 +263,17 @@ def test_ramp_delay_alignment(tmp_path, capsys):
     assert aligned["ramp_error_pct"] < 0.5 < 0.7 < plain["ramp_error_pct"]
 
 
+def test_ramp_prints_every_nth_window(tmp_path, capsys):
+    levels = np.linspace(-0.6, 0.6, 420)
+    cycles = modulator_cycles(ideal_modulator(levels), FULL_SCALE * levels)
+    code, values, err = run(capsys, "ramp", "--every", "50", write_record(tmp_path / "ramp.txt", cycles))
+    assert code == 0, err
+    assert sorted(k for k in values if k.endswith("_input_fs")) == [f"window_{i}_input_fs" for i in (0, 100, 50)]
+    # window 0 is centred on valid sample 40 + 127 of a 1.2 FS ramp over 419 samples
+    assert values["window_0_input_fs"] == pytest.approx(-0.6 + 1.2 * 167 / 419, abs=1e-6)
+    assert abs(values["window_50_output_fs"] - values["window_50_input_fs"]) < 0.005
+
+
 def test_ramp_delay_before_record_fails(tmp_path, capsys):
     check_fails(capsys, "reaches before", "ramp", "--skip", "0", "--delay", "200", flat_ramp_record(tmp_path, {}))
 
@@ -319,9 +330,11 @@ def test_recovery_needs_a_step(tmp_path, capsys):
 # alternation mode
 
 def test_alternation_case_file(capsys):
-    code, values, err = run(capsys, "alternation", CASES / "short_valid.txt")
+    code, values, err = run(capsys, "alternation", "--span", "4", CASES / "short_valid.txt")
     assert code == 0, err
     assert values == {"alternation_index": 9}
+    # its longest run is five bits, which the default span of six accepts
+    assert run(capsys, "alternation", CASES / "short_valid.txt")[1] == {"alternation_index": 0}
 
 
 @pytest.mark.parametrize(
@@ -335,13 +348,26 @@ def test_alternation_case_file(capsys):
 )
 def test_alternation_index(tmp_path, capsys, bits, index):
     path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
+    assert run(capsys, "alternation", "--span", "4", path)[1] == {"alternation_index": index}
+
+
+@pytest.mark.parametrize(
+    "bits, index",
+    [
+        ([1, 1, 1, 1, -1, -1, -1, -1] * 4, 0),
+        ([1] * 7 + [-1, 1] * 8, 2),
+        ([1, -1] * 4 + [-1] * 6 + [1, -1] * 6, 9),
+    ],
+)
+def test_alternation_default_span(tmp_path, capsys, bits, index):
+    path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
     assert run(capsys, "alternation", path)[1] == {"alternation_index": index}
 
 
 @pytest.mark.parametrize("bits", [[1, -1] * 5 + [-1] * 3, [-1] * 20, [1, -1, 1]])
 def test_alternation_never(tmp_path, capsys, bits):
     path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
-    code, values, err = run(capsys, "alternation", path)
+    code, values, err = run(capsys, "alternation", "--span", "4", path)
     assert code != 0 and values == {} and err
 
 
