@@ -50,11 +50,12 @@ o2-load: build
 	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
 
 # CPU seconds of one sample period: 50 periods of mod_dc at tt on one thread,
-# model loading and power-down included
+# model loading and power-down included. The DC post script needs 255 samples
+# and fails on so short a record, which is expected here.
 cpu-cost: build
-	/usr/bin/time -f '%U' -o build/cpu_cost.txt \
+	-/usr/bin/time -f '%U' -o build/cpu_cost.txt \
 		signoff sim signoff/modulator.toml mod_dc --corner tt --at periods=50 --out build/signoff/cpu_cost
-	@awk '{printf "cpu_s_per_period = %.2f\n", $$1 / 50}' build/cpu_cost.txt
+	@awk 'END {printf "cpu_s_per_period = %.2f\n", $$1 / 50}' build/cpu_cost.txt
 
 clean:
 	rm -rf build

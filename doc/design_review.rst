@@ -57,3 +57,33 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - medium
      - amp_ac and amp_loop run both speed settings and print the worse figure under the row name, each setting under its own name. The whole modulator runs a DC point at 1.024 MHz at ss_cold.
      - Row ``function_fast`` (mod_dc_fast at ss_cold) and the speed-setting figures of amp_ac and amp_loop.
+
+Results
+-------
+
+All figures are from the schematic netlists in the CI sign-off run (``signoff run signoff/modulator.toml``), worst corner, unless another run is named. None is from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - id
+     - result
+   * - R1
+     - Tail source-drain voltage 0.56 V at ss_cold with fast high (``tail_vsd_v``); lowest amplifier input during the phase-1 step 0.20 V (``sum_min_v``, ss_cold). ``make input-cm``: at ss_cold with fast high gm1 falls only from 55 uS at 0.2 V to 54 uS at 0.5 V, and the tail keeps 0.57 V at 0.5 V and 0.20 V at 1.0 V with fast low.
+   * - R2
+     - Loop switch 1.07 kOhm at ss_cold over 0.45 to 0.7 V (``loop_switch_ron``); the low-threshold switch reaches 3.34 kOhm at ss_cold over 0.5 to 1.3 V (``ron_lvt_max_kohm``).
+   * - R3
+     - Wake-up 27.3 us at tt and 31.2 us at ss_cold. At ff_hot, with the sense capacitors started at 0 V, the o2 common mode is 23 mV off at the first valid sample and the wake-up takes 54.7 us, so the row is pending. With them started at vdda it is 27.3 us.
+   * - R4
+     - Two-stage margin 70.8 degrees at ss_cold, 72.1 at ff_hot, 73.5 at tt (worse speed setting, 256 kHz in each case). ``make o2-load`` has not been run yet.
+   * - R5
+     - Every read bit was within 0.2 V of a rail in every run. At zero input every six bits hold both values from the first sample after rst in all eight mismatch samples at tt and at ss_cold (``reset_alternation``, ``reset_alternation_cold``). A window of four was tried first and failed, because the loop's idle patterns near zero input (1100 and 11110000) hold runs of four equal bits.
+   * - R6
+     - ``make overrange`` on the current circuit had not finished when this was written. A run on an earlier cut (comparator fired in the gap, 4 uA tail) recovered from 90% to 50% FS in 256 samples; its 105% to 90% step was not measured because that run skipped the first 300 samples.
+   * - R7
+     - The DC solution stays within 2.4 mV of the transient at 256 kHz at every corner and within 3.7 mV at ff_hot at 1.024 MHz, but lands 6.5 mV (tt) and 7.2 mV (ss_cold) away in the two-stage configuration at 1.024 MHz. The rows are pending and the cause is not found yet.
+   * - R8
+     - 3.8 s of CPU a period (``make cpu-cost``, measured while CI used every core). The whole CI run took 32 minutes on 8 cores; with the margin of 2 it would be near an hour, so the sizing rule is not met and stays open.
+   * - C1
+     - At 1.024 MHz the two-stage margin is 90 to 92 degrees and the gain 91 dB or more at every corner, and the modulator at 1.024 MHz and ss_cold has 0.012% FS of DC error (``function_fast``). The case's concern did not show: the doubled currents raise gm2 with gm1, and the first stage keeps 0.56 V across its tail.

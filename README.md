@@ -20,9 +20,29 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem, with junction areas and estimated wire loads) simulated by the CI sign-off run `signoff run signoff/modulator.toml` at the three corners of the specification (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C, high R and C; ff_hot: 1.89 V, 85 C, low R and C). Nothing is extracted yet, because the amplifier is not drawn. The worst corner is given.
+Every figure below comes from the schematic netlists (xschem, with junction areas and estimated wire loads) simulated by the CI sign-off run `signoff run signoff/modulator.toml` of this version, at the three corners of the specification (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C, high R and C; ff_hot: 1.89 V, 85 C, low R and C). Nothing is extracted yet, because the amplifier is not drawn. The worst corner is given.
 
-RESULTS_TABLE
+| row | limit | result, worst corner | status |
+|---|---|---|---|
+| function_typical: ramp error of the sinc-squared output, 256 kHz | 0.5 % FS | 0.064 % FS (tt) | met |
+| function_corners: DC error at 0.3 V, 256 kHz | 0.5 % FS | 0.061 % FS (ff_hot) | met |
+| function_fast: DC error at 0.3 V, 1.024 MHz (project row) | 0.5 % FS | 0.012 % FS (ss_cold) | met |
+| function_mismatch: zero-input offset, 8 samples | 1 % FS | 1.05 % FS (tt, sample 7) | pending |
+| offset_sigma (stretch) | 2 mV | 3.9 mV | missed |
+| pm_two_stage | 55 deg | 70.8 deg (ss_cold) | met |
+| pm_one_stage | 55 deg | 88.2 deg (ff_hot) | met |
+| pm_cm_first | 55 deg | 80.3 deg (tt) | met |
+| pm_cm_second | 55 deg | 103.1 deg (ff_hot) | met |
+| gain_two_stage | 65 dB | 91.2 dB (ff_hot, 1.024 MHz) | met |
+| settle_int1: integrator 1 at 1.024 MHz, largest step | 0.05 % | 0.035 % (ss_cold) | met |
+| bias_startup | 40 us | 1.1 us (ss_cold) | met |
+| wakeup | 40 us | 54.7 us (ff_hot); 27.3 us at tt | pending |
+| pd_current | 1 uA | 0.045 uA (ss_cold) | met |
+| power, 256 kHz | 150 uW | 80.0 uW (tt) | met |
+| sndr, model_agreement, sndr_fast | | model not built | pending |
+| sequencer rows | | sequencer not built | pending |
+
+The margins and the gain are the worse of the two speed settings. The rows marked (extracted) in the specification (the four margins and settle_int1) are met here on the schematic only; their extracted figures wait for the amplifier layout. The project's own rows from the design review are in doc/design_review.rst.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
 
@@ -54,7 +74,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 ## CPU cost
 
-CPU_COST
+`make cpu-cost` runs 50 periods of mod_dc at tt on one thread and divides the CPU time by 50. It gave 3.8 s of CPU a sample period, model loading and the power-down start included, measured while a CI run used every core (schematic). The CI configuration simulates about 5,300 transistor periods (300 for each DC point and mismatch sample, 420 for the ramp), about 5.5 hours of CPU at that rate. On 8 cores the whole CI run took 32 minutes, of which the specification check was 1,905 s, with mod_ramp alone about 26 minutes; the benches are listed longest first so that it starts at once. A margin of 2 on the measured cost, as the design review asked, would put CI near an hour, and the records are already at the length that the 256-sample sinc-squared average needs, so that margin is not met and the item stays open in doc/design_review.rst.
 
 ## Not built yet
 
