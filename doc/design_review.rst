@@ -76,11 +76,11 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - R3
      - Wake-up 27.3 us at tt and 31.2 us at ss_cold. At ff_hot, with the sense capacitors started at 0 V, the o2 common mode is 23 mV off at the first valid sample and the wake-up takes 54.7 us, so the row is pending. With them started at vdda it is 27.3 us.
    * - R4
-     - Two-stage margin 70.8 degrees at ss_cold, 72.1 at ff_hot, 73.5 at tt (worse speed setting, 256 kHz in each case). ``make o2-load`` has not been run yet.
+     - Two-stage margin 70.8 degrees at ss_cold, 72.1 at ff_hot, 73.5 at tt (worse speed setting, 256 kHz in each case). ``make o2-load`` (ss_cold, schematic): with 0, 0.5 and 1 pF more on each o2 the margin is 70.8, 67.2 and 64.8 degrees at 256 kHz and 92.3, 89.1 and 87.9 degrees at 1.024 MHz.
    * - R5
      - Every read bit was within 0.2 V of a rail in every run. At zero input every six bits hold both values from the first sample after rst in all eight mismatch samples at tt and at ss_cold (``reset_alternation``, ``reset_alternation_cold``). A window of four was tried first and failed, because the loop's idle patterns near zero input (1100 and 11110000) hold runs of four equal bits.
    * - R6
-     - ``make overrange`` on the current circuit had not finished when this was written. A run on an earlier cut (comparator fired in the gap, 4 uA tail) recovered from 90% to 50% FS in 256 samples; its 105% to 90% step was not measured because that run skipped the first 300 samples.
+     - ``make overrange`` (transistors, tt, schematic): after 300 samples at 105% FS the sinc-squared output stays within 1% FS of the input from 312 samples after the step to 90% FS, and from 256 samples after the step to 50% FS, both within the 512 allowed. The loop did not lock.
    * - R7
      - The DC solution stays within 2.4 mV of the transient at 256 kHz at every corner and within 3.7 mV at ff_hot at 1.024 MHz, but lands 6.5 mV (tt) and 7.2 mV (ss_cold) away in the two-stage configuration at 1.024 MHz. The rows are pending and the cause is not found yet.
    * - R8

@@ -5,17 +5,17 @@ lightshare-modulator is a second-order, single-bit, fully differential switched-
 One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two-stage Miller amplifier closing integrator 1; in phase 2 its second stage is switched out and parked, and the folded-cascode first stage alone closes integrator 2. The detached integrating capacitor keeps its charge with its summing plate parked at vcmi (0.5 V) and its output plate floating. The comparator reads x2 from the floating output plates of Ci2 early in phase 1.
 
 ```
-               phase 2                               phase 1
+               phase 2                                phase 1
   inp, inn ──► Cs1 2 pF ──► s1 ───┐            ┌──── s2 ◄── Cs2 0.4 pF ◄── x1 (o2)
-  DAC ───────► (phase 1)     Ci1 20 pF       Ci2 1 pF        Cf2 40 fF ◄── DAC
-                                  │            │
-                       ┌──────────┴────────────┴──────────┐
-                       │ amp: folded cascode ─ o1 ─ class A ─ o2 │
-                       │ Miller Cc and second stage in phase 1   │
-                       │ CMFB on o1 and on o2, preset in hold    │
-                       └─────────────────────────────────────────┘
-  bias: constant-gm, ibp/ibn, vcmi        clkgen: p1 p2 p1d p2d, cclk, hold
-  comparator: StrongARM + SR latch ──► bit ──► DAC select (refp, refn)
+  DAC ───────► (phase 1)      Ci1 20 pF     Ci2 1 pF         Cf2 40 fF ◄── DAC
+                                  │                                            │
+                  ┌───────────────┴────────────┴───────────────┐
+                  │ amp: folded cascode ─ o1 ─ class A ─ o2    │
+                  │ Miller Cc and second stage in phase 1      │
+                  │ CMFB on o1 and on o2, preset in hold       │
+                  └────────────────────────────────────────────┘
+  bias: constant-gm, ibp and ibn, vcmi     clkgen: p1 p2 p1d p2d, cclk, hold
+  comparator: StrongARM and SR latch ──► bit ──► DAC select (refp, refn)
 ```
 
 ## Results
@@ -55,7 +55,7 @@ python3 -m pip install numpy scipy pytest matplotlib && make main
 make check
 ```
 
-The first command installs the Python packages and runs the main job: the whole modulator follows a slow ramp at tt, and the job prints the worst error of the sinc-squared output against the input and writes doc/ramp_tt.png. The second command is the test command: the pytest suite of the lightshare package, then `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses and calls `make check`.
+The first command installs the Python packages and runs the main job: the whole modulator follows a slow ramp at tt, and the job prints the worst error of the sinc-squared output against the input, the output and input of every 20th window, and writes doc/ramp_tt.png (the plot below, made this way from the tt run). The second command is the test command: the pytest suite of the lightshare package, then `signoff run` on every configuration in signoff/. CI (.ci/run) installs what it uses and calls `make check`.
 
 ![sinc-squared output against the input ramp, tt, schematic](doc/ramp_tt.png)
 
@@ -74,7 +74,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 ## CPU cost
 
-`make cpu-cost` runs 50 periods of mod_dc at tt on one thread and divides the CPU time by 50. It gave 3.8 s of CPU a sample period, model loading and the power-down start included, measured while a CI run used every core (schematic). The CI configuration simulates about 5,300 transistor periods (300 for each DC point and mismatch sample, 420 for the ramp), about 5.5 hours of CPU at that rate. On 8 cores the whole CI run took 32 minutes, of which the specification check was 1,905 s, with mod_ramp alone about 26 minutes; the benches are listed longest first so that it starts at once. A margin of 2 on the measured cost, as the design review asked, would put CI near an hour, and the records are already at the length that the 256-sample sinc-squared average needs, so that margin is not met and the item stays open in doc/design_review.rst.
+`make cpu-cost` runs 50 periods of mod_dc at tt on one thread and divides the CPU time by 50. It gave 3.8 s of CPU a sample period, model loading and the power-down start included, measured while a CI run used every core (schematic). The CI configuration simulates about 5,300 transistor periods (300 for each DC point and mismatch sample, 420 for the ramp), about 5.5 hours of CPU at that rate. On 8 cores the whole CI run took 32 minutes, of which the specification check was 1,905 s, with mod_ramp alone about 26 minutes. signoff starts the benches in the order of the specification's rows, so mod_ramp starts some minutes in. A margin of 2 on the measured cost, as the design review asked, would put CI near an hour, and the records are already at the length that the 256-sample sinc-squared average needs, so that margin is not met and the item stays open in doc/design_review.rst.
 
 ## Not built yet
 
