@@ -70,7 +70,7 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - id
      - result
    * - R1
-     - Tail source-drain voltage 0.56 V at ss_cold with fast high (``tail_vsd_v``); lowest amplifier input during the phase-1 step 0.20 V (``sum_min_v``, ss_cold). ``make input-cm``: at ss_cold with fast high gm1 falls only from 55 uS at 0.2 V to 54 uS at 0.5 V, and the tail keeps 0.57 V at 0.5 V and 0.20 V at 1.0 V with fast low.
+     - Tail source-drain voltage 0.56 V at ss_cold with fast high (``tail_vsd_v``); lowest amplifier input after reset, both phases, 0.20 V (``sum_min_v``, ss_cold). ``make input-cm`` (schematic, amplifier held in reset): at ss_cold with fast high gm1 goes from 102 uS at 0.2 V to 98 uS at 0.5 V, with 0.53 V across the tail at 0.5 V; at a 1.0 V input common mode, far above vcmi, the tail is down to 0.14 V and gm1 to 82 uS (0.17 V with fast low). At ff_hot gm1 stays within 6% from 0.2 to 1.0 V.
    * - R2
      - Loop switch 1.07 kOhm at ss_cold over 0.45 to 0.7 V (``loop_switch_ron``); the low-threshold switch reaches 3.34 kOhm at ss_cold over 0.5 to 1.3 V (``ron_lvt_max_kohm``).
    * - R3
