@@ -31,7 +31,7 @@ foreach setting 0 1
     end
     tran 10n $&t_stop
 
-    * transient values at the end of the held phase
+    * transient values just before the phase under test ends
     let last = length(time) - 1
     let v_ainp = v(ainp)[last]
     let v_ainn = v(ainn)[last]

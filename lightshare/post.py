@@ -172,7 +172,8 @@ def run_recovery(args, vdd):
         settled = first + (int(outside[-1]) + 1 if outside.size else 0)
         samples = settled + TAPS - 1 - step if settled < last else -1
         results.append((f"recovery_step{number}_samples", samples))
-        worst = samples if samples < 0 or worst < 0 else max(worst, samples)
+        # a step that never recovers makes the whole record -1
+        worst = -1 if samples < 0 or worst < 0 else max(worst, samples)
     results.append(("recovery_samples", worst))
     return results
 

@@ -323,6 +323,17 @@ def test_recovery_reports_the_slower_step(tmp_path, capsys, slow):
     assert values["recovery_samples"] == values[f"recovery_step{slow}_samples"]
 
 
+def test_recovery_never_outweighs_a_later_recovery(tmp_path, capsys):
+    levels = np.concatenate([np.full(300, 0.9), np.full(700, 0.5), np.full(700, -0.3)])
+    bits = ideal_modulator(levels)
+    bits[300:1000] = 1
+    cycles = modulator_cycles(bits, FULL_SCALE * levels)
+    code, values, err = run(capsys, "recovery", write_record(tmp_path / "late.txt", cycles))
+    assert code == 0, err
+    assert values["recovery_step1_samples"] == -1 and values["recovery_step2_samples"] > 0
+    assert values["recovery_samples"] == -1
+
+
 def test_recovery_needs_a_step(tmp_path, capsys):
     check_fails(capsys, "no step", "recovery", flat_ramp_record(tmp_path, {}))
 
