@@ -1,6 +1,6 @@
 # 1 TOhm ties could not hold the CMFB nodes
 
-The AC benches first tied every capacitor-only node through 1 TOhm to its value at the end of the settled transient. The operating point then put o1 at 0.04 V and o2 at 1.8 V at tt, over 600 mV from the transient. Off switches with about 0.1 V across them leak tens of picoamperes into the CMFB control nodes, and through 1 TOhm that is volts. In the transient the refresh switches put the charge back every period, so the leakage never shows there.
+The AC benches first tied every capacitor-only node through 1 TOhm to its value at the end of the settled transient. The operating point then put o1 at 0.04 V and o2 at 1.8 V at tt, over 600 mV from the transient (scratch run of the amp_ac deck on the schematic amplifier and bias, with a behavioural clock generator and comparator standing in). Off switches with about 0.1 V across them leak tens of picoamperes into the CMFB control nodes, and through 1 TOhm that is volts. In the transient the refresh switches put the charge back every period, so the leakage never shows there.
 
 A second cause was that the tie sources were at 0 V during the transient, which drained the CMFB nodes through the ties before they were set.
 
