@@ -49,13 +49,35 @@ input-cm: build
 o2-load: build
 	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
 
-# CPU seconds of one sample period: 50 periods of mod_dc at tt on one thread,
-# model loading and power-down included. The DC post script needs 255 samples
-# and fails on so short a record, which is expected here.
+# CPU seconds of one sample period, by difference: mod_dc at tt on one thread
+# with 60 periods and with none, so that model loading, the operating point
+# and the power-down start cancel. Both post scripts fail on so short a
+# record, which is expected here.
 cpu-cost: build
-	-/usr/bin/time -f '%U' -o build/cpu_cost.txt \
-		signoff sim signoff/modulator.toml mod_dc --corner tt --at periods=50 --out build/signoff/cpu_cost
-	@awk 'END {printf "cpu_s_per_period = %.2f\n", $$1 / 50}' build/cpu_cost.txt
+	-/usr/bin/time -f '%U %S' -o build/cpu_cost_0.txt \
+		signoff sim signoff/modulator.toml mod_dc --corner tt --at periods=0 --out build/signoff/cpu_cost_0
+	-/usr/bin/time -f '%U %S' -o build/cpu_cost_60.txt \
+		signoff sim signoff/modulator.toml mod_dc --corner tt --at periods=60 --out build/signoff/cpu_cost_60
+	@awk 'FNR == 1 {file++} {last[file] = $$0} END { \
+		split(last[1], idle, " "); split(last[2], busy, " "); \
+		printf "cpu_s_per_period = %.2f\n", (busy[1] + busy[2] - idle[1] - idle[2]) / 60}' \
+		build/cpu_cost_0.txt build/cpu_cost_60.txt
 
 clean:
 	rm -rf build
+
+# amplifier layout, drawn in Magic batch from the current amp netlist
+.PHONY: layout layout-plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/amp.gds
+
+build/layout/amp.gds: layout/amp.tcl build/xschem/amp.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp.tcl < /dev/null > build/layout/amp.log 2>&1
+	@test -s $@ || { echo "layout/amp.tcl wrote no $@, see build/layout/amp.log"; exit 1; }
+
+# small picture of the cell for the docs
+layout-plot: build/layout/amp.gds
+	klayout -zz -r layout/plot.py -rd gds=build/layout/amp.gds -rd png=doc/amp_layout.png

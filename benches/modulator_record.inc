@@ -1,6 +1,6 @@
 * the record that the post scripts read, written to the run folder
 .save v(clk) v(bit) v(inp) v(inn) v(rst)
-.tran 10n {t_stop}
+.tran 10n {t_stop} 0 {tmax}
 .control
 set num_threads=1
 run

@@ -7,6 +7,8 @@
 
 .param period={1/fs} t_rst={t_pd+reset_periods*period+period/4} t_stop={t_pd+(periods+0.5)*period}
 .param edge=2n
+* largest time step; ngspice takes TSTEP as the cap when TMAX is not given
+.param tmax=50n
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -4,7 +4,7 @@ power: average power of the running modulator from every supply and reference, 2
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .save v(vdda) v(vddd) v(refp) v(refn) v(vcm) v(inp) v(inn) i(Vdda) i(Vddd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vinp) i(Vinn)
-.tran 10n {t_stop}
+.tran 10n {t_stop} 0 {tmax}
 .csparam t_stop={t_stop} fs={fs}
 
 .control

@@ -85,6 +85,25 @@ def falling_crossings(time, wave, threshold):
     return index, fraction
 
 
+def crossing_times(time, wave, threshold, rising=False):
+    """Interpolated times of every falling (or rising) crossing."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if rising:
+        wave = 2 * threshold - wave
+    index, fraction = falling_crossings(time, wave, threshold)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def changes_of(time, wave, threshold):
+    """Interpolated times of every crossing in either direction."""
+    both = np.concatenate([
+        crossing_times(time, wave, threshold),
+        crossing_times(time, wave, threshold, rising=True),
+    ])
+    return np.sort(both)
+
+
 def sample_at_falling_edges(time, clk, signals, vdd):
     """Sample signals where clk falls through vdd/2.
 

@@ -11,12 +11,14 @@ import numpy as np
 
 from lightshare.bitstream import (
     bits_from_levels,
-    falling_crossings,
+    changes_of,
+    crossing_times,
     find_column,
     read_wrdata,
     sample_at_falling_edges,
 )
 from lightshare.decimate import TAPS, sinc2_average, sinc2_filter
+from lightshare.spectrum import floor_dbc, sndr_db
 
 FULL_SCALE = 0.8
 DEFAULT_VDD = 1.8
@@ -24,7 +26,12 @@ DEFAULT_VDD = 1.8
 # five equal bits, so a window of six always holds both values unless the
 # loop or the latch is stuck.
 ALTERNATION_SPAN = 6
-WAKE_MIN_SAMPLES = 8
+# The settled level of each wake-up monitor is the mean of the last eight
+# valid samples, and the band must hold for as many samples before them.
+SETTLE_SAMPLES = 8
+# bit may change only early in phase 1, from the rising clk edge through this
+# share of the period; the latch must hold it through phase 2.
+DECISION_WINDOW = 0.25
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 RECOVERY_TOLERANCE = 0.01
@@ -47,6 +54,8 @@ class Record:
         signals["rst"] = self.column("rst")
 
         edge_times, samples = sample_at_falling_edges(time, clk, signals, vdd)
+        self.clk = clk
+        self.vdd = vdd
         in_reset = samples["rst"] >= vdd / 2
         first = int(np.flatnonzero(in_reset)[-1]) + 1 if in_reset.any() else 0
         self.time = time
@@ -62,9 +71,39 @@ class Record:
 
     def bits(self, vdd):
         try:
-            return bits_from_levels(self.samples["bit"], vdd, times=self.times)
+            bits = bits_from_levels(self.samples["bit"], vdd, times=self.times)
         except ValueError as error:
             raise ValueError(f"{self.path}: valid {error}") from None
+        self.check_bit_changes()
+        return bits
+
+    def check_bit_changes(self):
+        """Fail on a change of bit outside the decision window of its period.
+
+        Changes are checked from the rising clk edge before the first valid
+        sample, so a late first decision counts too.
+        """
+        if self.times.size == 0:
+            return
+        changes = changes_of(self.time, self.column("bit"), self.vdd / 2)
+        rises = crossing_times(self.time, self.clk, self.vdd / 2, rising=True)
+        if rises.size < 2:
+            raise ValueError(f"{self.path}: fewer than two rising clk edges")
+        period = float(np.median(np.diff(rises)))
+        start = rises[rises < self.times[0]]
+        if start.size == 0:
+            raise ValueError(f"{self.path}: no rising clk edge before the first valid sample")
+        changes = changes[changes >= start[-1]]
+        last_rise = rises[np.searchsorted(rises, changes, side="right") - 1]
+        late = changes - last_rise > DECISION_WINDOW * period
+        if late.any():
+            when = changes[late]
+            phase = (when - last_rise[late]) / period
+            raise ValueError(
+                f"{self.path}: {when.size} change(s) of bit outside the decision window "
+                f"(first at t = {when[0]:.6g} s, {phase[0]:.3f} of a period after the "
+                f"rising clk edge, window {DECISION_WINDOW})"
+            )
 
     def input_fs(self):
         return (self.samples["inp"] - self.samples["inn"]) / FULL_SCALE
@@ -197,42 +236,68 @@ def run_alternation(args, vdd):
 def run_wakeup(args, vdd):
     names = {"bit": "bit", **monitor_columns(args.columns)}
     record = Record(args.file, vdd, names)
-    record.require(WAKE_MIN_SAMPLES, "wakeup")
+    record.require(2 * SETTLE_SAMPLES, "wakeup")
     record.bits(vdd)
 
-    pd = record.column("pd")
-    index, fraction = falling_crossings(record.time, pd, vdd / 2)
-    if index.size == 0:
+    falls = crossing_times(record.time, record.column("pd"), vdd / 2)
+    if falls.size == 0:
         raise ValueError(f"{args.file}: pd never falls through {vdd / 2} V")
-    t_pd = record.time[index[0]] + fraction[0] * (
-        record.time[index[0] + 1] - record.time[index[0]]
-    )
+    t_pd = falls[0]
     if t_pd > record.times[0]:
         raise ValueError(f"{args.file}: pd falls after the first valid sample")
 
-    ibias = record.samples["ibias"]
-    cm1 = record.samples["cm1"]
-    cm2 = record.samples["cm2"]
-    if ibias[-1] == 0:
+    settled_level = {
+        name: float(np.mean(record.samples[name][-SETTLE_SAMPLES:]))
+        for name in ("ibias", "cm1", "cm2")
+    }
+    if settled_level["ibias"] == 0:
         raise ValueError(f"{args.file}: settled ibias monitor is 0 V")
-    ibias_error = ibias / ibias[-1] - 1
-    cm1_error = cm1 - cm1[-1]
-    cm2_error = cm2 - cm2[-1]
+    ibias_error = record.samples["ibias"] / settled_level["ibias"] - 1
+    cm1_error = record.samples["cm1"] - settled_level["cm1"]
+    cm2_error = record.samples["cm2"] - settled_level["cm2"]
 
-    settled = (
+    inside = (
         (np.abs(ibias_error) <= IBIAS_TOLERANCE)
         & (np.abs(cm1_error) <= CM_TOLERANCE)
         & (np.abs(cm2_error) <= CM_TOLERANCE)
     )
-    if not settled.any():
-        raise ValueError(f"{args.file}: no valid sample is settled")
-    t_wake = record.times[int(np.argmax(settled))] - t_pd
+    outside = np.flatnonzero(~inside)
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first > inside.size - 2 * SETTLE_SAMPLES:
+        raise ValueError(
+            f"{args.file}: the band holds only from valid sample {first} of {inside.size}, "
+            f"too late to show {SETTLE_SAMPLES} settled samples before the "
+            f"{SETTLE_SAMPLES} that are averaged"
+        )
+    tail = slice(-SETTLE_SAMPLES, None)
     return [
-        ("t_wake_us", 1e6 * t_wake),
+        ("t_wake_us", 1e6 * (record.times[first] - t_pd)),
+        ("wake_sample", first),
         ("cm1_error_first_mv", 1000 * cm1_error[0]),
         ("cm2_error_first_mv", 1000 * cm2_error[0]),
         ("ibias_error_first_pct", 100 * ibias_error[0]),
+        ("cm1_settled_spread_mv", 1000 * float(np.max(np.abs(cm1_error[tail])))),
+        ("cm2_settled_spread_mv", 1000 * float(np.max(np.abs(cm2_error[tail])))),
     ]
+
+
+def run_tone(args, vdd):
+    record = Record(args.file, vdd, {"bit": "bit"})
+    record.require(args.skip + args.samples, f"tone with --skip {args.skip}")
+    bits = record.bits(vdd)[args.skip : args.skip + args.samples]
+    fs = 1 / float(np.median(np.diff(record.times)))
+
+    results = [
+        ("fs_hz", fs),
+        ("sndr_db", sndr_db(bits, fs, args.band, args.tone)),
+        ("floor_dbc", floor_dbc(bits, fs, args.floor_band, args.tone)),
+    ]
+    if args.pieces:
+        size = bits.size // args.pieces
+        for number in range(args.pieces):
+            piece = bits[number * size : (number + 1) * size]
+            results.append((f"piece_{number}_floor_dbc", floor_dbc(piece, fs, args.floor_band, args.tone)))
+    return results
 
 
 def monitor_columns(text):
@@ -306,12 +371,22 @@ def parser():
     alternation.add_argument("--span", type=int, choices=range(2, 65), default=ALTERNATION_SPAN,
                              metavar="N", help=f"bits in a window (default {ALTERNATION_SPAN})")
 
-    wakeup = mode("wakeup", "power-down release to the first settled sample")
+    wakeup = mode("wakeup", "power-down release to the sample from which every monitor stays settled")
     wakeup.add_argument(
         "--columns",
         metavar="ibias=NAME,cm1=NAME,cm2=NAME",
         help="monitor columns (default v(ibias_mon), v(cm1), v(cm2))",
     )
+
+    tone = mode("tone", "in-band SNDR and noise floor of a sine record")
+    tone.add_argument("--skip", type=skip_count, default=20, metavar="N")
+    tone.add_argument("--samples", type=skip_count, default=4096, metavar="N")
+    tone.add_argument("--band", type=float, required=True, metavar="HZ")
+    tone.add_argument("--floor-band", type=float, required=True, metavar="HZ",
+                      help="band over which the mean noise bin is taken")
+    tone.add_argument("--tone", type=float, required=True, metavar="HZ")
+    tone.add_argument("--pieces", type=skip_count, default=0, metavar="N",
+                      help="also the floor of N equal pieces of the record")
 
     for sub in modes.choices.values():
         sub.add_argument("file", metavar="FILE")
@@ -324,6 +399,7 @@ RUNNERS = {
     "recovery": run_recovery,
     "alternation": run_alternation,
     "wakeup": run_wakeup,
+    "tone": run_tone,
 }
 
 

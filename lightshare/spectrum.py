@@ -9,7 +9,19 @@ MIN_SAMPLES = 64
 
 
 def sndr_db(bits, fs, band_hz, tone_hz=None):
-    """SNDR in dB from DC to band_hz, with a 4-term Blackman-Harris window.
+    """SNDR in dB from DC to band_hz, with a 4-term Blackman-Harris window."""
+    signal_power, noise_power, _ = band_powers(bits, fs, band_hz, tone_hz)
+    return float(10 * np.log10(signal_power / noise_power))
+
+
+def floor_dbc(bits, fs, band_hz, tone_hz=None):
+    """Mean in-band noise power of one bin against the tone, in dBc."""
+    signal_power, noise_power, noise_bins = band_powers(bits, fs, band_hz, tone_hz)
+    return float(10 * np.log10(noise_power / noise_bins / signal_power))
+
+
+def band_powers(bits, fs, band_hz, tone_hz=None):
+    """Tone power, in-band noise power and the count of noise bins.
 
     The tone takes the peak bin and SPREAD bins each side. Bins 0..SPREAD
     hold the DC skirt and are left out. Every other bin up to band_hz counts
@@ -67,4 +79,4 @@ def sndr_db(bits, fs, band_hz, tone_hz=None):
         raise ValueError("no tone power in band")
     if noise_power <= 0:
         raise ValueError("no noise power in band, SNDR is unbounded")
-    return float(10 * np.log10(signal_power / noise_power))
+    return signal_power, noise_power, int(noise.sum())

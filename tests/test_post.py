@@ -18,11 +18,12 @@ PATTERN = [1, 1, 1, -1]  # sinc2 average exactly 0.5
 
 # Record writer
 
-def write_record(path, cycles, names=None, invert_clock=False):
+def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, late=()):
     """Write a wrdata-style record from per-cycle levels.
 
-    Every level changes across the rising clk edge of its cycle and holds
-    through the falling edge, where it is read.
+    Every level moves from its old to its new value over the decision time
+    after the rising clk edge of its cycle and holds through the falling
+    edge, where it is read. With decision None it moves with the edge itself.
     """
     names = names or {}
     count = len(next(iter(cycles.values())))
@@ -30,9 +31,20 @@ def write_record(path, cycles, names=None, invert_clock=False):
     for k in range(count):
         rise = k * PERIOD + EDGE
         fall = rise + PERIOD / 2
-        times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
-        clk += [0.0, VDD, VDD, 0.0]
-        index += [max(k - 1, 0), k, k, k]
+        if decision is None:
+            times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+            clk += [0.0, VDD, VDD, 0.0]
+            index += [max(k - 1, 0), k, k, k]
+        elif k in late:
+            times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2 - decision,
+                      fall - EDGE / 2, fall + EDGE / 2]
+            clk += [0.0, VDD, VDD, VDD, 0.0]
+            index += [max(k - 1, 0), max(k - 1, 0), max(k - 1, 0), k, k]
+        else:
+            times += [rise - EDGE / 2, rise + EDGE / 2, rise + EDGE / 2 + decision,
+                      fall - EDGE / 2, fall + EDGE / 2]
+            clk += [0.0, VDD, VDD, VDD, 0.0]
+            index += [max(k - 1, 0), max(k - 1, 0), k, k, k]
     clk = np.array(clk)
     if invert_clock:
         clk = VDD - clk
@@ -104,8 +116,26 @@ def test_dc_inverted_bits_are_wrong(tmp_path, capsys):
 
 def test_dc_rising_edge_read_fails(tmp_path, capsys):
     # The bit changes across the rising edge, so reading there lands mid-rail
-    path = dc_record(tmp_path, 0.4, invert_clock=True)
+    path = dc_record(tmp_path, 0.4, invert_clock=True, decision=None)
     check_fails(capsys, "from both rails", "dc", path)
+
+
+@pytest.mark.parametrize("decision", [5e-9, 20e-9, 0.4 * PERIOD])
+def test_bit_changes_early_in_phase_one_pass(tmp_path, capsys, decision):
+    code, _, err = run(capsys, "dc", dc_record(tmp_path, 0.4, decision=decision))
+    assert code == 0, err
+
+
+@pytest.mark.parametrize("cycle", [10, 202])
+def test_one_late_change_fails(tmp_path, capsys, cycle):
+    path = dc_record(tmp_path, 0.4, late=(cycle,))
+    check_fails(capsys, "1 change(s) of bit outside the decision window", "dc", path)
+
+
+def test_late_changes_before_the_valid_samples_are_not_judged(tmp_path, capsys):
+    # reset_cycles is 3, so cycle 1 is inside reset
+    code, _, err = run(capsys, "dc", dc_record(tmp_path, 0.4, late=(1,)))
+    assert code == 0, err
 
 
 @pytest.mark.parametrize("volts, offset_mv", [(0.39, 10.0), (0.41, -10.0)])
@@ -388,10 +418,11 @@ PD_CYCLE = 2
 RESET_CYCLES = 6
 
 
-def wakeup_record(tmp_path, late=None, valid=12, names=None, ibias=0.05, cm1=0.020, cm2=-0.015):
+def wakeup_record(tmp_path, late=None, valid=24, names=None, ibias=0.05, cm1=0.020, cm2=-0.015, cm2_trace=None):
     """Monitors start off by the given errors and settle at valid samples 3, 5 and 7.
 
-    late names the monitor that settles last, at sample 7.
+    late names the monitor that settles last, at sample 7. cm2_trace, when
+    given, replaces the cm2 monitor of the valid samples (V from 0.9 V).
     """
     order = {"ibias": 3, "cm1": 5, "cm2": 7}
     if late:
@@ -403,11 +434,14 @@ def wakeup_record(tmp_path, late=None, valid=12, names=None, ibias=0.05, cm1=0.0
     cycles["ibias_mon"] = np.where(settled[0], 0.5, 0.5 * (1 + ibias))
     cycles["cm1"] = np.where(settled[1], 0.9, 0.9 + cm1)
     cycles["cm2"] = np.where(settled[2], 0.9, 0.9 + cm2)
+    if cm2_trace is not None:
+        cycles["cm2"][RESET_CYCLES:] = 0.9 + np.asarray(cm2_trace)
     return write_record(tmp_path / "wake.txt", cycles, names=names)
 
 
 def wake_time(sample):
-    return 1e6 * ((RESET_CYCLES + sample + 0.5) - PD_CYCLE) * PERIOD
+    # pd crosses mid-rail halfway through its 20 ns move after the rising edge
+    return 1e6 * (((RESET_CYCLES + sample + 0.5) - PD_CYCLE) * PERIOD - EDGE / 2 - 10e-9)
 
 
 @pytest.mark.parametrize("late", ["ibias", "cm1", "cm2"])
@@ -415,9 +449,10 @@ def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
     code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, late))
     assert code == 0, err
     assert values == pytest.approx(
-        {"t_wake_us": wake_time(7), "cm1_error_first_mv": 20.0,
-         "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0},
-        rel=1e-5,
+        {"t_wake_us": wake_time(7), "wake_sample": 7, "cm1_error_first_mv": 20.0,
+         "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0,
+         "cm1_settled_spread_mv": 0.0, "cm2_settled_spread_mv": 0.0},
+        rel=1e-5, abs=1e-9,
     )
 
 
@@ -437,6 +472,39 @@ def test_wakeup_tolerances(tmp_path, capsys, errors, sample):
     assert values["t_wake_us"] == pytest.approx(wake_time(sample), rel=1e-6), err
 
 
+def test_wakeup_counts_from_the_last_exit_from_the_band(tmp_path, capsys):
+    # in the band at sample 2, out at 4 and 9, in for good from 10
+    trace = np.zeros(30)
+    trace[:2] = 0.030
+    trace[4] = -0.015
+    trace[9] = 0.011
+    path = wakeup_record(tmp_path, valid=30, cm2_trace=trace, cm2=0.0, cm1=0.0, ibias=0.0)
+    _, values, err = run(capsys, "wakeup", path)
+    assert values["wake_sample"] == 10, err
+    assert values["t_wake_us"] == pytest.approx(wake_time(10), rel=1e-6)
+
+
+@pytest.mark.parametrize("ripple, sample", [(0.006, 0), (0.011, None)])
+def test_wakeup_settled_level_is_the_mean_of_the_last_samples(tmp_path, capsys, ripple, sample):
+    # a settled level that alternates by +-ripple: against the last sample
+    # every other sample would be 2 ripple off, against the mean only ripple
+    trace = ripple * np.resize([1, -1], 24)
+    path = wakeup_record(tmp_path, cm2_trace=trace, cm2=0.0, cm1=0.0, ibias=0.0)
+    if sample is None:
+        check_fails(capsys, "the band holds only from valid sample 24 of 24", "wakeup", path)
+    else:
+        _, values, err = run(capsys, "wakeup", path)
+        assert values["wake_sample"] == sample, err
+        assert values["cm2_settled_spread_mv"] == pytest.approx(1000 * ripple)
+
+
+def test_wakeup_needs_settled_samples_before_the_average(tmp_path, capsys):
+    # cm2 settles at sample 7, so 7 + 8 + 8 valid samples are needed
+    check_fails(capsys, "the band holds only from valid sample 7 of 22", "wakeup", wakeup_record(tmp_path, valid=22))
+    code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, valid=24))
+    assert code == 0 and values["wake_sample"] == 7, err
+
+
 def test_wakeup_named_columns(tmp_path, capsys):
     names = {"ibias_mon": "v(xb.ib)", "cm1": "v(xa.cmfb1)", "cm2": "cmfb2"}
     path = wakeup_record(tmp_path, names=names)
@@ -447,5 +515,56 @@ def test_wakeup_named_columns(tmp_path, capsys):
     check_fails(capsys, "--columns", "wakeup", "--columns", "bias=v(x)", path)
 
 
-def test_wakeup_needs_eight_samples(tmp_path, capsys):
-    check_fails(capsys, "needs 8 valid samples, found 6", "wakeup", wakeup_record(tmp_path, valid=6))
+def test_wakeup_needs_sixteen_samples(tmp_path, capsys):
+    check_fails(capsys, "needs 16 valid samples, found 14", "wakeup", wakeup_record(tmp_path, valid=14))
+
+
+# tone mode
+
+def ideal_loop(inputs):
+    """Bits of the ideal second-order loop of the modulator's coefficients."""
+    x1 = x2 = 0.0
+    bits = []
+    v = -1.0
+    for u in inputs:
+        x1 += 0.1 * (u - v)
+        x2 += 0.4 * x1 - 0.04 * v
+        v = 1.0 if x2 >= 0 else -1.0
+        bits.append(v)
+    return np.array(bits)
+
+
+def tone_record(tmp_path, count=4116, fs=256e3, tone_hz=10 * 256e3 / 4096, amplitude=0.5):
+    time = np.arange(count) / fs
+    bits = ideal_loop(amplitude * np.sin(2 * np.pi * tone_hz * time))
+    return write_record(tmp_path / "tone.txt", modulator_cycles(bits, reset_cycles=2))
+
+
+def test_tone_of_the_ideal_loop(tmp_path, capsys):
+    path = tone_record(tmp_path)
+    code, values, err = run(capsys, "tone", "--band", 2000, "--floor-band", 2000, "--tone", 625,
+                            "--pieces", 2, path)
+    assert code == 0, err
+    assert values["fs_hz"] == pytest.approx(256e3, rel=1e-6)
+    # an ideal second-order loop at OSR 64 gives roughly 60 to 80 dB
+    assert 55 < values["sndr_db"] < 90
+    assert values["floor_dbc"] < -70
+    assert abs(values["piece_0_floor_dbc"] - values["piece_1_floor_dbc"]) < 10
+
+
+def test_tone_floor_rises_with_noise(tmp_path, capsys):
+    path = tone_record(tmp_path)
+    _, clean, _ = run(capsys, "tone", "--band", 2000, "--floor-band", 2000, "--tone", 625, path)
+    count = 4116
+    time = np.arange(count) / 256e3
+    noise = np.random.default_rng(1).normal(0, 0.05, count)
+    bits = ideal_loop(0.5 * np.sin(2 * np.pi * 625 * time) + noise)
+    noisy_path = write_record(tmp_path / "noisy.txt", modulator_cycles(bits, reset_cycles=2))
+    _, noisy, _ = run(capsys, "tone", "--band", 2000, "--floor-band", 2000, "--tone", 625, noisy_path)
+    assert noisy["floor_dbc"] > clean["floor_dbc"] + 10
+    assert noisy["sndr_db"] < clean["sndr_db"] - 10
+
+
+def test_tone_needs_the_samples(tmp_path, capsys):
+    check_fails(capsys, "needs 4117 valid samples, found 4116", "tone", "--band", 2000,
+                "--floor-band", 2000, "--tone", 625, "--skip", 21, tone_record(tmp_path))
