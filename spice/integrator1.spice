@@ -3,10 +3,7 @@
 + p1 p1b p1d p1db p2 p2b p2d p2db hold holdb
 
 * DAC select, bit high puts refp on the positive side
-Xdpp refp dacp bit bitb vdda vssa tgate_lvt
-Xdpn refn dacp bitb bit vdda vssa tgate_lvt
-Xdnn refn dacn bit bitb vdda vssa tgate_lvt
-Xdnp refp dacn bitb bit vdda vssa tgate_lvt
+Xdac vdda vssa bit bitb refp refn dacp dacn dac_select
 
 * bottom plates: input in phase 2, DAC in phase 1
 Xbip inp b1p p2d p2db vdda vssa tgate_lvt
@@ -44,3 +41,84 @@ Cwx1n x1n vssa 10f
 Cwdp dacp vssa 15f
 Cwdn dacn vssa 15f
 .ends integrator1
+
+* DAC switches with a break-before-make drive. bit and bitb are both low for a
+* gate delay at each change, so each pair turns on only after the other pair's
+* NMOS gate has fallen and passed two more inverters. The drive runs from vdda
+* because integrator 1 has no vddd pin.
+.subckt dac_select vdd vss bit bitb refp refn dacp dacn
+
+* hi pair: refp to dacp, refn to dacn
+Xdpp refp dacp hi_en hi_enb vdd vss tgate_lvt
+Xdnn refn dacn hi_en hi_enb vdd vss tgate_lvt
+
+* lo pair: refn to dacp, refp to dacn
+Xdpn refn dacp lo_en lo_enb vdd vss tgate_lvt
+Xdnp refp dacn lo_en lo_enb vdd vss tgate_lvt
+
+* hi request, held off by the lo pair
+XMNhira hi_req bitb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+XMNhirb hi_req lo_fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+XMPhira hir_s1 bitb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMPhirb hi_req lo_fb hir_s1 vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* hi drivers, PMOS gates first
+XMNhib hi_enb hi_req vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMPhib hi_enb hi_req vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMNhie hi_en hi_enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMPhie hi_en hi_enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* hi feedback
+XMNhif1 hi_fb1 hi_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMPhif1 hi_fb1 hi_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+XMNhif2 hi_fb hi_fb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMPhif2 hi_fb hi_fb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+
+* lo request, held off by the hi pair
+XMNlora lo_req bit vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+XMNlorb lo_req hi_fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+XMPlora lor_s1 bit vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMPlorb lo_req hi_fb lor_s1 vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* lo drivers
+XMNlob lo_enb lo_req vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMPlob lo_enb lo_req vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMNloe lo_en lo_enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMPloe lo_en lo_enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* lo feedback
+XMNlof1 lo_fb1 lo_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMPlof1 lo_fb1 lo_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+XMNlof2 lo_fb lo_fb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMPlof2 lo_fb lo_fb1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.84 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+
+* wire loads
+Cwhien hi_en vss 5f
+Cwhienb hi_enb vss 5f
+Cwloen lo_en vss 5f
+Cwloenb lo_enb vss 5f
+.ends dac_select

@@ -10,12 +10,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ibp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
 T {ibp diode, one PMOS unit} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MBN L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MBN L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=ibn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=ibn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vssa}
-T {ibn diode, one NMOS unit} 340 -60 0 0 0.2 0.2 {}
+T {ibn diode, one NMOS unit; the fold sinks repeat it, so it sets the o1 common mode} 340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPC L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdda}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=ibp}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=vbnc}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=vssa}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vssa}
 T {weak diode sets vbnc one Vdsat above the fold} 940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNP L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=vbpc}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibn}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=vssa}
@@ -168,44 +168,44 @@ C {devices/lab_pin.sym} 2720 570 0 0 {name=l117 lab=vdda}
 C {devices/lab_pin.sym} 2680 600 0 0 {name=l118 lab=ibp}
 C {devices/lab_pin.sym} 2720 630 0 0 {name=l119 lab=tail}
 C {devices/lab_pin.sym} 2720 600 0 0 {name=l120 lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M1P L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M1P L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l121 lab=tail}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l122 lab=inp}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l123 lab=foldn}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l124 lab=vdda}
-T {LVT pair at 0.5 V input common mode} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=M1N L=0.5 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT pair at 0.5 V input common mode, 32 um2 a side for 1.5 mV offset sigma} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=M1N L=1 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l125 lab=tail}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l126 lab=inn}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l127 lab=foldp}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l128 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M3P0 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=M3P0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l129 lab=foldp}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l130 lab=cm1g}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l131 lab=vssa}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l132 lab=vssa}
-T {fold sink 6 uA, gate from CMFB1} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M3N0 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fold sink 6 uA, gate from CMFB1, three ibn units of 16 um2 for matching} 640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M3N0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l133 lab=foldn}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l134 lab=cm1g}
 C {devices/lab_pin.sym} 920 930 0 0 {name=l135 lab=vssa}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l136 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M3P1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M3P1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l137 lab=foldp}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l138 lab=cm1g}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l139 lab=vssa}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l140 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M3N1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M3N1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 0 0 {name=l141 lab=foldn}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l142 lab=cm1g}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l143 lab=vssa}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l144 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M3P2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M3P2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l145 lab=foldp}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l146 lab=cm1g}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l147 lab=vssa}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l148 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M3N2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M3N2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 870 0 0 {name=l149 lab=foldn}
 C {devices/lab_pin.sym} 2080 900 0 0 {name=l150 lab=cm1g}
 C {devices/lab_pin.sym} 2120 930 0 0 {name=l151 lab=vssa}
@@ -633,22 +633,16 @@ C {devices/lab_pin.sym} 920 3570 0 0 {name=l471 lab=cm2s}
 C {devices/lab_pin.sym} 880 3600 0 0 {name=l472 lab=holdb}
 C {devices/lab_pin.sym} 920 3630 0 0 {name=l473 lab=ibp}
 C {devices/lab_pin.sym} 920 3600 0 0 {name=l474 lab=vdda}
-C {devices/capa.sym} 1200 3600 0 0 {name=CW1 value=5f}
 C {devices/lab_pin.sym} 1200 3570 0 0 {name=l475 lab=inp}
 C {devices/lab_pin.sym} 1200 3630 0 0 {name=l476 lab=vssa}
-C {devices/capa.sym} 1500 3600 0 0 {name=CW2 value=5f}
 C {devices/lab_pin.sym} 1500 3570 0 0 {name=l477 lab=inn}
 C {devices/lab_pin.sym} 1500 3630 0 0 {name=l478 lab=vssa}
-C {devices/capa.sym} 1800 3600 0 0 {name=CW3 value=10f}
 C {devices/lab_pin.sym} 1800 3570 0 0 {name=l479 lab=o1p}
 C {devices/lab_pin.sym} 1800 3630 0 0 {name=l480 lab=vssa}
-C {devices/capa.sym} 2100 3600 0 0 {name=CW4 value=10f}
 C {devices/lab_pin.sym} 2100 3570 0 0 {name=l481 lab=o1n}
 C {devices/lab_pin.sym} 2100 3630 0 0 {name=l482 lab=vssa}
-C {devices/capa.sym} 2400 3600 0 0 {name=CW5 value=15f}
 C {devices/lab_pin.sym} 2400 3570 0 0 {name=l483 lab=o2p}
 C {devices/lab_pin.sym} 2400 3630 0 0 {name=l484 lab=vssa}
-C {devices/capa.sym} 2700 3600 0 0 {name=CW6 value=15f}
 C {devices/lab_pin.sym} 2700 3570 0 0 {name=l485 lab=o2n}
 C {devices/lab_pin.sym} 2700 3630 0 0 {name=l486 lab=vssa}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdda}

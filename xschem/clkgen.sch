@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 20 1890 0 0 {name=l321 lab=holdn}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l322 lab=pd}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l323 lab=vssd}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l324 lab=vssd}
-T {hold = pd or rst} 30 1860 0 0 0 0.2 0.2 {}
+T {hold request = pd or rst} 30 1860 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1920 0 0 {name=MNhnb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1890 0 0 {name=l325 lab=holdn}
 C {devices/lab_pin.sym} 180 1920 0 0 {name=l326 lab=rst}
@@ -444,23 +444,23 @@ C {devices/lab_pin.sym} 620 1950 0 0 {name=l335 lab=hn_s1}
 C {devices/lab_pin.sym} 620 1920 0 0 {name=l336 lab=vddd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2080 0 0 {name=MNsha L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l337 lab=sh_n}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l338 lab=holdn}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l338 lab=sqb}
 C {devices/lab_pin.sym} 20 2110 0 0 {name=l339 lab=vssd}
 C {devices/lab_pin.sym} 20 2080 0 0 {name=l340 lab=vssd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=MPsha L=0.25 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 2050 0 0 {name=l341 lab=vddd}
-C {devices/lab_pin.sym} 180 2080 0 0 {name=l342 lab=holdn}
+C {devices/lab_pin.sym} 180 2080 0 0 {name=l342 lab=sqb}
 C {devices/lab_pin.sym} 220 2110 0 0 {name=l343 lab=sh_n}
 C {devices/lab_pin.sym} 220 2080 0 0 {name=l344 lab=vddd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2080 0 0 {name=MNsht L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2050 0 0 {name=l345 lab=holdn}
+C {devices/lab_pin.sym} 420 2050 0 0 {name=l345 lab=sqb}
 C {devices/lab_pin.sym} 380 2080 0 0 {name=l346 lab=vddd}
 C {devices/lab_pin.sym} 420 2110 0 0 {name=l347 lab=sh_t}
 C {devices/lab_pin.sym} 420 2080 0 0 {name=l348 lab=vssd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MPsht L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2050 0 0 {name=l349 lab=sh_t}
 C {devices/lab_pin.sym} 580 2080 0 0 {name=l350 lab=vssd}
-C {devices/lab_pin.sym} 620 2110 0 0 {name=l351 lab=holdn}
+C {devices/lab_pin.sym} 620 2110 0 0 {name=l351 lab=sqb}
 C {devices/lab_pin.sym} 620 2080 0 0 {name=l352 lab=vddd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2080 0 0 {name=MNsho L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2050 0 0 {name=l353 lab=holdb}
@@ -575,3 +575,151 @@ C {devices/lab_pin.sym} 1400 2590 0 0 {name=l432 lab=vssd}
 C {devices/capa.sym} 0 2720 0 0 {name=Cwcki m=1 value=2f}
 C {devices/lab_pin.sym} 0 2690 0 0 {name=l433 lab=cki}
 C {devices/lab_pin.sym} 0 2750 0 0 {name=l434 lab=vssd}
+T {hold flip-flop, set at once by pd or rst and cleared only at a falling clk edge, so reset always ends at the start of phase 2} 30 2840 0 0 0 0.2 0.2 {}
+T {holdn is the set input of both NAND latches and wins over their resets} 30 2870 0 0 0 0.2 0.2 {}
+T {master reset, clk high} 30 2940 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNmra L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2970 0 0 {name=l500 lab=mrst}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l501 lab=ckd}
+C {devices/lab_pin.sym} 20 3030 0 0 {name=l502 lab=mr_s1}
+C {devices/lab_pin.sym} 20 3000 0 0 {name=l503 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3000 0 0 {name=MNmrb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2970 0 0 {name=l504 lab=mr_s1}
+C {devices/lab_pin.sym} 180 3000 0 0 {name=l505 lab=holdn}
+C {devices/lab_pin.sym} 220 3030 0 0 {name=l506 lab=vssd}
+C {devices/lab_pin.sym} 220 3000 0 0 {name=l507 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=MPmra L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2970 0 0 {name=l508 lab=vddd}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l509 lab=ckd}
+C {devices/lab_pin.sym} 420 3030 0 0 {name=l510 lab=mrst}
+C {devices/lab_pin.sym} 420 3000 0 0 {name=l511 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3000 0 0 {name=MPmrb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2970 0 0 {name=l512 lab=vddd}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l513 lab=holdn}
+C {devices/lab_pin.sym} 620 3030 0 0 {name=l514 lab=mrst}
+C {devices/lab_pin.sym} 620 3000 0 0 {name=l515 lab=vddd}
+T {master latch} 30 3100 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3160 0 0 {name=MNmqa L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3130 0 0 {name=l516 lab=mq}
+C {devices/lab_pin.sym} -20 3160 0 0 {name=l517 lab=holdn}
+C {devices/lab_pin.sym} 20 3190 0 0 {name=l518 lab=mq_s1}
+C {devices/lab_pin.sym} 20 3160 0 0 {name=l519 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3160 0 0 {name=MNmqb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3130 0 0 {name=l520 lab=mq_s1}
+C {devices/lab_pin.sym} 180 3160 0 0 {name=l521 lab=mqb}
+C {devices/lab_pin.sym} 220 3190 0 0 {name=l522 lab=vssd}
+C {devices/lab_pin.sym} 220 3160 0 0 {name=l523 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3160 0 0 {name=MPmqa L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3130 0 0 {name=l524 lab=vddd}
+C {devices/lab_pin.sym} 380 3160 0 0 {name=l525 lab=holdn}
+C {devices/lab_pin.sym} 420 3190 0 0 {name=l526 lab=mq}
+C {devices/lab_pin.sym} 420 3160 0 0 {name=l527 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3160 0 0 {name=MPmqb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3130 0 0 {name=l528 lab=vddd}
+C {devices/lab_pin.sym} 580 3160 0 0 {name=l529 lab=mqb}
+C {devices/lab_pin.sym} 620 3190 0 0 {name=l530 lab=mq}
+C {devices/lab_pin.sym} 620 3160 0 0 {name=l531 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3320 0 0 {name=MNmqba L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3290 0 0 {name=l532 lab=mqb}
+C {devices/lab_pin.sym} -20 3320 0 0 {name=l533 lab=mrst}
+C {devices/lab_pin.sym} 20 3350 0 0 {name=l534 lab=mqb_s1}
+C {devices/lab_pin.sym} 20 3320 0 0 {name=l535 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3320 0 0 {name=MNmqbb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3290 0 0 {name=l536 lab=mqb_s1}
+C {devices/lab_pin.sym} 180 3320 0 0 {name=l537 lab=mq}
+C {devices/lab_pin.sym} 220 3350 0 0 {name=l538 lab=vssd}
+C {devices/lab_pin.sym} 220 3320 0 0 {name=l539 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3320 0 0 {name=MPmqba L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3290 0 0 {name=l540 lab=vddd}
+C {devices/lab_pin.sym} 380 3320 0 0 {name=l541 lab=mrst}
+C {devices/lab_pin.sym} 420 3350 0 0 {name=l542 lab=mqb}
+C {devices/lab_pin.sym} 420 3320 0 0 {name=l543 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3320 0 0 {name=MPmqbb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3290 0 0 {name=l544 lab=vddd}
+C {devices/lab_pin.sym} 580 3320 0 0 {name=l545 lab=mq}
+C {devices/lab_pin.sym} 620 3350 0 0 {name=l546 lab=mqb}
+C {devices/lab_pin.sym} 620 3320 0 0 {name=l547 lab=vddd}
+T {slave reset, clk low and master clear} 30 3420 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3480 0 0 {name=MNsra L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3450 0 0 {name=l548 lab=srst}
+C {devices/lab_pin.sym} -20 3480 0 0 {name=l549 lab=cki}
+C {devices/lab_pin.sym} 20 3510 0 0 {name=l550 lab=sr_s1}
+C {devices/lab_pin.sym} 20 3480 0 0 {name=l551 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3480 0 0 {name=MNsrb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3450 0 0 {name=l552 lab=sr_s1}
+C {devices/lab_pin.sym} 180 3480 0 0 {name=l553 lab=mqb}
+C {devices/lab_pin.sym} 220 3510 0 0 {name=l554 lab=sr_s2}
+C {devices/lab_pin.sym} 220 3480 0 0 {name=l555 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3480 0 0 {name=MNsrc L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3450 0 0 {name=l556 lab=sr_s2}
+C {devices/lab_pin.sym} 380 3480 0 0 {name=l557 lab=holdn}
+C {devices/lab_pin.sym} 420 3510 0 0 {name=l558 lab=vssd}
+C {devices/lab_pin.sym} 420 3480 0 0 {name=l559 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3480 0 0 {name=MPsra L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3450 0 0 {name=l560 lab=vddd}
+C {devices/lab_pin.sym} 580 3480 0 0 {name=l561 lab=cki}
+C {devices/lab_pin.sym} 620 3510 0 0 {name=l562 lab=srst}
+C {devices/lab_pin.sym} 620 3480 0 0 {name=l563 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3480 0 0 {name=MPsrb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3450 0 0 {name=l564 lab=vddd}
+C {devices/lab_pin.sym} 780 3480 0 0 {name=l565 lab=mqb}
+C {devices/lab_pin.sym} 820 3510 0 0 {name=l566 lab=srst}
+C {devices/lab_pin.sym} 820 3480 0 0 {name=l567 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3480 0 0 {name=MPsrc L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3450 0 0 {name=l568 lab=vddd}
+C {devices/lab_pin.sym} 980 3480 0 0 {name=l569 lab=holdn}
+C {devices/lab_pin.sym} 1020 3510 0 0 {name=l570 lab=srst}
+C {devices/lab_pin.sym} 1020 3480 0 0 {name=l571 lab=vddd}
+T {slave latch, sqb high releases hold} 30 3580 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=MNsqa L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3610 0 0 {name=l572 lab=sq}
+C {devices/lab_pin.sym} -20 3640 0 0 {name=l573 lab=holdn}
+C {devices/lab_pin.sym} 20 3670 0 0 {name=l574 lab=sq_s1}
+C {devices/lab_pin.sym} 20 3640 0 0 {name=l575 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3640 0 0 {name=MNsqb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3610 0 0 {name=l576 lab=sq_s1}
+C {devices/lab_pin.sym} 180 3640 0 0 {name=l577 lab=sqb}
+C {devices/lab_pin.sym} 220 3670 0 0 {name=l578 lab=vssd}
+C {devices/lab_pin.sym} 220 3640 0 0 {name=l579 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3640 0 0 {name=MPsqa L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3610 0 0 {name=l580 lab=vddd}
+C {devices/lab_pin.sym} 380 3640 0 0 {name=l581 lab=holdn}
+C {devices/lab_pin.sym} 420 3670 0 0 {name=l582 lab=sq}
+C {devices/lab_pin.sym} 420 3640 0 0 {name=l583 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3640 0 0 {name=MPsqb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3610 0 0 {name=l584 lab=vddd}
+C {devices/lab_pin.sym} 580 3640 0 0 {name=l585 lab=sqb}
+C {devices/lab_pin.sym} 620 3670 0 0 {name=l586 lab=sq}
+C {devices/lab_pin.sym} 620 3640 0 0 {name=l587 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3800 0 0 {name=MNsqba L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3770 0 0 {name=l588 lab=sqb}
+C {devices/lab_pin.sym} -20 3800 0 0 {name=l589 lab=srst}
+C {devices/lab_pin.sym} 20 3830 0 0 {name=l590 lab=sqb_s1}
+C {devices/lab_pin.sym} 20 3800 0 0 {name=l591 lab=vssd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3800 0 0 {name=MNsqbb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3770 0 0 {name=l592 lab=sqb_s1}
+C {devices/lab_pin.sym} 180 3800 0 0 {name=l593 lab=sq}
+C {devices/lab_pin.sym} 220 3830 0 0 {name=l594 lab=vssd}
+C {devices/lab_pin.sym} 220 3800 0 0 {name=l595 lab=vssd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3800 0 0 {name=MPsqba L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3770 0 0 {name=l596 lab=vddd}
+C {devices/lab_pin.sym} 380 3800 0 0 {name=l597 lab=srst}
+C {devices/lab_pin.sym} 420 3830 0 0 {name=l598 lab=sqb}
+C {devices/lab_pin.sym} 420 3800 0 0 {name=l599 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3800 0 0 {name=MPsqbb L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3770 0 0 {name=l600 lab=vddd}
+C {devices/lab_pin.sym} 580 3800 0 0 {name=l601 lab=sq}
+C {devices/lab_pin.sym} 620 3830 0 0 {name=l602 lab=sqb}
+C {devices/lab_pin.sym} 620 3800 0 0 {name=l603 lab=vddd}
+C {devices/capa.sym} 0 3980 0 0 {name=Cwmq m=1 value=1f}
+C {devices/lab_pin.sym} 0 3950 0 0 {name=l604 lab=mq}
+C {devices/lab_pin.sym} 0 4010 0 0 {name=l605 lab=vssd}
+C {devices/capa.sym} 200 3980 0 0 {name=Cwmqb m=1 value=1f}
+C {devices/lab_pin.sym} 200 3950 0 0 {name=l606 lab=mqb}
+C {devices/lab_pin.sym} 200 4010 0 0 {name=l607 lab=vssd}
+C {devices/capa.sym} 400 3980 0 0 {name=Cwsq m=1 value=1f}
+C {devices/lab_pin.sym} 400 3950 0 0 {name=l608 lab=sq}
+C {devices/lab_pin.sym} 400 4010 0 0 {name=l609 lab=vssd}
+C {devices/capa.sym} 600 3980 0 0 {name=Cwsqb m=1 value=1f}
+C {devices/lab_pin.sym} 600 3950 0 0 {name=l610 lab=sqb}
+C {devices/lab_pin.sym} 600 4010 0 0 {name=l611 lab=vssd}
