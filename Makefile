@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-main: build
+main: build layout
 	signoff sim signoff/modulator.toml mod_ramp --corner tt
 	$(PYTHON) -m lightshare.post ramp --delay 1.5 --every 20 --plot doc/ramp_tt.png \
 		build/signoff/modulator.sim.mod_ramp/spec/mod_ramp/tt/bitstream.txt
@@ -26,7 +26,7 @@ main: build
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \

@@ -25,8 +25,13 @@ foreach setting 0 1
     foreach name ainp ainn o1p o1n o2p o2n cm1 cm2 x2p x2n x1p x1n rzp rzn b2p b2n tail foldp foldn topp topn g2p g2n vcmi
       alterparam ns_$name = 0.6
     end
+    foreach name mq mqb sq sqb q qb
+      alterparam ns_$name = 0.9
+    end
+    alterparam ns_ibp = 1.0
+    alterparam ns_ibn = 0.7
     reset
-    foreach tie rfap rfan rfbp rfbn rtap rtan rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn
+    foreach tie rfap rfan rfbp rfbn rtap rtan rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn rtmq rtsq rtq rtibp rtibn
       alter $tie = 1e18
     end
     tran 10n $&t_stop
@@ -49,6 +54,11 @@ foreach setting 0 1
     let v_rzn = v(xamp.rzn)[last]
     let v_b2p = v(xint2.b2p)[last]
     let v_b2n = v(xint2.b2n)[last]
+    let v_mq = v(xclk.mq)[last]
+    let v_sq = v(xclk.sq)[last]
+    let v_q = v(xcmp.q)[last]
+    let v_ibp = v(ibp)[last]
+    let v_ibn = v(ibn)[last]
     let tail_vsd = v(vdda)[last] - v(xamp.tail)[last]
     meas tran sum_min_p min v(ampinp) from=$&t_rst to=$&t_stop
     meas tran sum_min_n min v(ampinn) from=$&t_rst to=$&t_stop
@@ -104,6 +114,18 @@ foreach setting 0 1
     alterparam ns_g2n = $&guess
     let guess = v(vcmi)[last]
     alterparam ns_vcmi = $&guess
+    foreach name ibp ibn
+      let guess = v($name)[last]
+      alterparam ns_$name = $&guess
+    end
+    foreach name mq mqb sq sqb
+      let guess = v(xclk.$name)[last]
+      alterparam ns_$name = $&guess
+    end
+    foreach name q qb
+      let guess = v(xcmp.$name)[last]
+      alterparam ns_$name = $&guess
+    end
     reset
 
     * ties that reproduce the transient in the DC solution. They are 1 GOhm at
@@ -116,6 +138,15 @@ foreach setting 0 1
     foreach tie rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn
       alter $tie = 1e8
     end
+    * A latch node sits at a rail in the transient, so a 10 kOhm tie to that
+    * level carries no current in the right state and removes the other one.
+    foreach tie rtmq rtsq rtq
+      alter $tie = 1e4
+    end
+    * 1 MOhm to the transient levels of the bias lines lifts the core out of
+    * its zero-current state
+    alter rtibp = 1e6
+    alter rtibn = 1e6
     if $config = 1
       alter rfap = 1e9
       alter rfan = 1e9
@@ -141,6 +172,11 @@ foreach setting 0 1
     alter vtrn dc = v_rzn
     alter vtbp dc = v_b2p
     alter vtbn dc = v_b2n
+    alter vtmq dc = v_mq
+    alter vtsq dc = v_sq
+    alter vtq dc = v_q
+    alter vtibp dc = v_ibp
+    alter vtibn dc = v_ibn
     op
     let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
     let op_error = max(op_error, abs(v(ainn) - {$tran_plot}.v_ainn))

@@ -33,8 +33,10 @@ Rinn inn_src inn 1k
 * the record ends just before the phase under test would end; DC values are
 * that phase, which the operating point and AC runs use
 Vclk clk_run 0 DC {vddd*phase_one} PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
-* with stretch set, the first phase 1 after reset lasts a whole period
-Vstretch clk_src clk_run PWL(0 0 {t_first} 0 {t_first+edge} {stretch*vddd} {t_first+period/2-edge} {stretch*vddd} {t_first+period/2} 0)
+* with stretch set, phase 1 number stretch_phase after reset (0 the first)
+* lasts a whole period
+.param stretch_phase=0 t_stretch={t_first+stretch_phase*period}
+Vstretch clk_src clk_run PWL(0 0 {t_stretch} 0 {t_stretch+edge} {stretch*vddd} {t_stretch+period/2-edge} {stretch*vddd} {t_stretch+period/2} 0)
 Rclk clk_src clk 100
 Vpd pd_src 0 DC 0 PWL(0 {vddd} {t_pd} {vddd} {t_pd+edge} 0)
 Rpd pd_src pd 100
@@ -111,6 +113,20 @@ Rtbp xint2.b2p tbp 1e18
 Vtbp tbp 0 0
 Rtbn xint2.b2n tbn 1e18
 Vtbn tbn 0 0
+* the hold flip-flop and the comparator latch each have two DC states, so
+* one node of each is tied to its transient level as well (10 kOhm, set in
+* the measurement script)
+Rtmq xclk.mq tmq 1e18
+Vtmq tmq 0 0
+Rtsq xclk.sq tsq 1e18
+Vtsq tsq 0 0
+Rtq xcmp.q tq 1e18
+Vtq tq 0 0
+* the constant-gm core has a zero-current DC state as well
+Rtibp ibp tibp 1e18
+Vtibp tibp 0 0
+Rtibn ibn tibn 1e18
+Vtibn tibn 0 0
 
 * operating-point guesses, set from the transient before the DC solution;
 * without them the solver can settle on a railed state of the open CM loops
@@ -119,3 +135,8 @@ Vtbn tbn 0 0
 .nodeset v(ainp)={ns_ainp} v(ainn)={ns_ainn} v(o1p)={ns_o1p} v(o1n)={ns_o1n} v(o2p)={ns_o2p} v(o2n)={ns_o2n} v(cm1s)={ns_cm1} v(cm2s)={ns_cm2}
 .nodeset v(x2p)={ns_x2p} v(x2n)={ns_x2n} v(xint1.x1p)={ns_x1p} v(xint1.x1n)={ns_x1n} v(xamp.rzp)={ns_rzp} v(xamp.rzn)={ns_rzn} v(xint2.b2p)={ns_b2p} v(xint2.b2n)={ns_b2n}
 .nodeset v(xamp.tail)={ns_tail} v(xamp.foldp)={ns_foldp} v(xamp.foldn)={ns_foldn} v(xamp.topp)={ns_topp} v(xamp.topn)={ns_topn} v(xamp.g2p)={ns_g2p} v(xamp.g2n)={ns_g2n} v(vcmi)={ns_vcmi}
+* bias lines, and the latches of the hold flip-flop and of the comparator:
+* without their transient states the solver can pick the bias core's
+* zero-current state, hold high or the other bit
+.param ns_mq=0.9 ns_mqb=0.9 ns_sq=0.9 ns_sqb=0.9 ns_q=0.9 ns_qb=0.9 ns_ibp=1.0 ns_ibn=0.7
+.nodeset v(ibp)={ns_ibp} v(ibn)={ns_ibn} v(xclk.mq)={ns_mq} v(xclk.mqb)={ns_mqb} v(xclk.sq)={ns_sq} v(xclk.sqb)={ns_sqb} v(xcmp.q)={ns_q} v(xcmp.qb)={ns_qb}

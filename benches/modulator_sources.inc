@@ -9,6 +9,9 @@
 .param edge=2n
 * largest time step; ngspice takes TSTEP as the cap when TMAX is not given
 .param tmax=50n
+* Gear integration: the trapezoidal rule rings at every clock edge, and the
+* ringing flipped the comparator's latch at a clk edge in long records
+.options method=gear
 
 * supplies
 Vdda vdda 0 {vdd}

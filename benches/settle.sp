@@ -1,31 +1,80 @@
-settle: integrator 1 at 1.024 MHz, the largest step, error at the end of phase 1
+settle: integrator 1 at 1.024 MHz in steady state, a large step with a large carried x2 and a bit change, error at the end of phase 1
 .param vdd=1.8 vddd=1.8
 .include $ROOT/benches/amp_network.inc
 
-* The first phase 1 after reset moves x1 by a1 (vin + 0.8 V), since reset
-* leaves bit low. That phase is stretched to a whole period, and its value at
-* the nominal end is compared with the value at the end of the stretch.
 * The default reltol leaves millivolt steps in x1 at each breakpoint, larger
-* than the 78 uV being measured, so the tolerances are tightened here.
+* than the tens of microvolts being measured, so the tolerances are tightened.
 .options reltol=1e-5 vntol=1e-8
 .control
 set num_threads=1
 alterparam fast = 1
 alterparam phase_one = 1
-alterparam stretch = 1
 alterparam vin = 0.75
-alterparam reset_periods = 6
+alterparam stretch = 0
 reset
-let t_before = t_first - period/2 - 5e-9
-let t_nominal = t_first - 5e-9
-let t_end = t_first + period/2 - 5e-9
-tran 5n $&t_end
+
+* running record after the 24-period reset
+let first_phase = 16
+let phases = 40
+let t_run = t_first + (phases - 1)*period
+tran 5n $&t_run
 let x1 = v(xint1.x1p) - v(xint1.x1n)
+let x2 = v(x2p) - v(x2n)
+
+* Pick the phase 1 with the largest product of step and carried x2 among those
+* in which the bit changes. The comparator decides after p1d, so in such a
+* phase Cs1's bottom plate moves again late, when the step has to settle.
+let best_score = 0
+let best_phase = -1
+let phase = first_phase
+let t_check = t_first + (phase - 1)*period - 5e-9
+meas tran bit_old find v(bit) at=$&t_check
+while phase < phases
+  let t_end = t_first + phase*period - 5e-9
+  let t_start = t_end - period/2
+  meas tran x1_start find x1 at=$&t_start
+  meas tran x1_end find x1 at=$&t_end
+  meas tran x2_start find x2 at=$&t_start
+  meas tran bit_new find v(bit) at=$&t_end
+  let score = abs(x1_end - x1_start)*abs(x2_start)
+  if abs(bit_new - bit_old) > 0.8
+    if score > best_score
+      let best_score = score
+      let best_phase = phase
+    end
+  end
+  let bit_old = bit_new
+  let phase = phase + 1
+end
+if best_phase < 0
+  echo "no phase 1 with a bit change in the running record"
+  quit 1
+end
+
+* the same record again, with the chosen phase 1 stretched to a whole period;
+* vectors made by let stay with the first record's plot, so the choice is
+* carried in a variable
+set chosen = "$&best_phase"
+alterparam stretch_phase = $chosen
+alterparam stretch = 1
+reset
+let t_record = t_first + $chosen*period + period/2
+tran 5n $&t_record
+let t_pick = t_first + $chosen*period
+let t_final = t_pick + period/2 - 5e-9
+let t_before = t_pick - period/2 - 5e-9
+let t_nominal = t_pick - 5e-9
+let x1 = v(xint1.x1p) - v(xint1.x1n)
+let x2 = v(x2p) - v(x2n)
 meas tran x_before find x1 at=$&t_before
 meas tran x_nominal find x1 at=$&t_nominal
-meas tran x_final find x1 at=$&t_end
+meas tran x_final find x1 at=$&t_final
+meas tran x2_carried find x2 at=$&t_before
 let step_mv = 1000*(x_final - x_before)
+let x2_mv = 1000*x2_carried
 let int1_error_pct = 100*abs(x_nominal - x_final)/abs(x_final - x_before)
+echo "settle_phase = $chosen"
+echo "x2_carried_mv = $&x2_mv"
 echo "int1_step_mv = $&step_mv"
 echo "int1_error_pct = $&int1_error_pct"
 .endc

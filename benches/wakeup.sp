@@ -7,7 +7,7 @@ wakeup: power-down release to the first valid sample, CMFB sense capacitors star
 .ic v(xmod.cm1)={sense_start*vdd} v(xmod.cm2)={sense_start*vdd}
 .save v(pd) v(clk) v(rst) v(bit) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
 + @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
-.tran 10n {t_stop}
+.tran 10n {t_stop} 0 {tmax}
 
 .control
 set num_threads=1

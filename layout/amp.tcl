@@ -35,12 +35,13 @@ set rows {
         {XS1BPn ibn p2 b1p} {XS1BNn ibn p2 b1n}
         {XS1CPn o1p p1 a1p} {XS1CNn o1n p1 a1n}
         {XS1DPn cm1s p1 b1p} {XS1DNn cm1s p1 b1n}
-        {XS2APn vcm2ref p1 a2p} {XS2ANn vcm2ref p1 a2n}
-        {XS2BPn ibp p1 b2p} {XS2BNn ibp p1 b2n}
-        {XS2CPn o2p p2 a2p} {XS2CNn o2n p2 a2n}
-        {XS2DPn cm2s p2 b2p} {XS2DNn cm2s p2 b2n}
+        {XS2APn vcm2ref p2 a2p} {XS2ANn vcm2ref p2 a2n}
+        {XS2BPn ibp p2 b2p} {XS2BNn ibp p2 b2n}
+        {XS2CPn o2p p1 a2p} {XS2CNn o2n p1 a2n}
+        {XS2DPn cm2s p1 b2p} {XS2DNn cm2s p1 b2n}
         {XSH1Pn vcm1ref hold o1p} {XSH1Nn vcm1ref hold o1n} {XSH1Cn ibn hold cm1s}
         {XSH2Pn vcm2ref hold o2p} {XSH2Nn vcm2ref hold o2n} {XSH2Cn ibp hold cm2s}
+        {XSEQ1 o1p p1b eqm} {XSEQ2 eqm p2b o1n}
         {XMSH1 vcm1ref hold sh1} {XMSH2 vcm1ref hold sh2}
         {XMSH3 vcm2ref hold sh3} {XMSH4 vcm2ref hold sh4}
     }}
@@ -52,10 +53,10 @@ set rows {
         {XS1BPp ibn p2b b1p} {XS1BNp ibn p2b b1n}
         {XS1CPp o1p p1b a1p} {XS1CNp o1n p1b a1n}
         {XS1DPp cm1s p1b b1p} {XS1DNp cm1s p1b b1n}
-        {XS2APp vcm2ref p1b a2p} {XS2ANp vcm2ref p1b a2n}
-        {XS2BPp ibp p1b b2p} {XS2BNp ibp p1b b2n}
-        {XS2CPp o2p p2b a2p} {XS2CNp o2n p2b a2n}
-        {XS2DPp cm2s p2b b2p} {XS2DNp cm2s p2b b2n}
+        {XS2APp vcm2ref p2b a2p} {XS2ANp vcm2ref p2b a2n}
+        {XS2BPp ibp p2b b2p} {XS2BNp ibp p2b b2n}
+        {XS2CPp o2p p1b a2p} {XS2CNp o2n p1b a2n}
+        {XS2DPp cm2s p1b b2p} {XS2DNp cm2s p1b b2n}
         {XSH1Pp vcm1ref holdb o1p} {XSH1Np vcm1ref holdb o1n} {XSH1Cp ibn holdb cm1s}
         {XSH2Pp vcm2ref holdb o2p} {XSH2Np vcm2ref holdb o2n} {XSH2Cp ibp holdb cm2s}
     }}
@@ -139,9 +140,11 @@ proc centred {layer x y w h} {
 }
 
 # Vias with their landing pads
+# Pads are narrow in x so that vias on the source and drain contacts of a
+# minimum-length device keep the 0.14 um metal spacing
 proc via1 {x y} {
-    centred metal1 $x $y 0.32 0.32
-    centred metal2 $x $y 0.32 0.32
+    centred metal1 $x $y 0.26 0.32
+    centred metal2 $x $y 0.26 0.32
     centred via1 $x $y 0.26 0.26
 }
 proc via2 {x y} {

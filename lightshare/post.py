@@ -18,7 +18,7 @@ from lightshare.bitstream import (
     sample_at_falling_edges,
 )
 from lightshare.decimate import TAPS, sinc2_average, sinc2_filter
-from lightshare.spectrum import floor_dbc, sndr_db
+from lightshare.spectrum import floor_dbc, noise_dbfs, sndr_db
 
 FULL_SCALE = 0.8
 DEFAULT_VDD = 1.8
@@ -296,7 +296,8 @@ def run_tone(args, vdd):
         size = bits.size // args.pieces
         for number in range(args.pieces):
             piece = bits[number * size : (number + 1) * size]
-            results.append((f"piece_{number}_floor_dbc", floor_dbc(piece, fs, args.floor_band, args.tone)))
+            noise = noise_dbfs(piece, fs, args.piece_low, args.floor_band)
+            results.append((f"piece_{number}_noise_dbfs", noise))
     return results
 
 
@@ -386,7 +387,9 @@ def parser():
                       help="band over which the mean noise bin is taken")
     tone.add_argument("--tone", type=float, required=True, metavar="HZ")
     tone.add_argument("--pieces", type=skip_count, default=0, metavar="N",
-                      help="also the floor of N equal pieces of the record")
+                      help="also the noise of N equal pieces of the record, from --piece-low "
+                      "to --floor-band, per bin against full scale")
+    tone.add_argument("--piece-low", type=float, default=0.0, metavar="HZ")
 
     for sub in modes.choices.values():
         sub.add_argument("file", metavar="FILE")

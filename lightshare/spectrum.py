@@ -20,6 +20,28 @@ def floor_dbc(bits, fs, band_hz, tone_hz=None):
     return float(10 * np.log10(noise_power / noise_bins / signal_power))
 
 
+def noise_dbfs(bits, fs, low_hz, high_hz):
+    """Mean noise power of one bin from low_hz to high_hz against a full-scale sine.
+
+    Bits are +-1, so a full-scale sine has amplitude 1. The band must lie
+    above any tone and its window skirt.
+    """
+    x = np.asarray(bits, dtype=float)
+    if x.ndim != 1 or x.size < MIN_SAMPLES:
+        raise ValueError(f"record needs at least {MIN_SAMPLES} samples")
+    n = x.size
+    low_bin = int(np.ceil(low_hz * n / fs - 1e-9))
+    high_bin = int(np.floor(high_hz * n / fs + 1e-9))
+    if low_bin <= SPREAD or high_bin > n // 2 or high_bin - low_bin < 2:
+        raise ValueError(f"band {low_hz} to {high_hz} Hz gives bins {low_bin} to {high_bin} of a {n}-point record")
+
+    window = windows.blackmanharris(n, sym=False)
+    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+    sine = np.sin(2 * np.pi * (n // 4) * np.arange(n) / n)
+    reference = (np.abs(np.fft.rfft(sine * window)) ** 2).sum()
+    return float(10 * np.log10(power[low_bin : high_bin + 1].mean() / reference))
+
+
 def band_powers(bits, fs, band_hz, tone_hz=None):
     """Tone power, in-band noise power and the count of noise bins.
 

@@ -543,13 +543,13 @@ def tone_record(tmp_path, count=4116, fs=256e3, tone_hz=10 * 256e3 / 4096, ampli
 def test_tone_of_the_ideal_loop(tmp_path, capsys):
     path = tone_record(tmp_path)
     code, values, err = run(capsys, "tone", "--band", 2000, "--floor-band", 2000, "--tone", 625,
-                            "--pieces", 2, path)
+                            "--pieces", 2, "--piece-low", 1000, path)
     assert code == 0, err
     assert values["fs_hz"] == pytest.approx(256e3, rel=1e-6)
     # an ideal second-order loop at OSR 64 gives roughly 60 to 80 dB
     assert 55 < values["sndr_db"] < 90
     assert values["floor_dbc"] < -70
-    assert abs(values["piece_0_floor_dbc"] - values["piece_1_floor_dbc"]) < 10
+    assert abs(values["piece_0_noise_dbfs"] - values["piece_1_noise_dbfs"]) < 6
 
 
 def test_tone_floor_rises_with_noise(tmp_path, capsys):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lightshare.spectrum import sndr_db
+from lightshare.spectrum import noise_dbfs, sndr_db
 
 N = 2**16
 FS = 256e3
@@ -76,3 +76,19 @@ def test_tone_found_when_not_largest_in_spectrum():
 def test_bad_input_raises(bits, fs, band, tone, message):
     with pytest.raises(ValueError, match=message):
         sndr_db(bits, fs, band, tone_hz=tone)
+
+
+def test_noise_dbfs_of_white_noise():
+    # with any window, a bin of white noise of variance s2 holds s2 * sum(w^2)
+    # and a unit sine's positive-frequency lobe n * sum(w^2) / 4, so a bin
+    # reads 4 s2 / n
+    rng = np.random.default_rng(3)
+    n = 4096
+    for sigma, expected in ((0.1, 10 * np.log10(0.01 * 4 / n)), (0.01, 10 * np.log10(1e-4 * 4 / n))):
+        noise = rng.normal(0, sigma, n)
+        assert noise_dbfs(noise, 1.0, 0.1, 0.4) == pytest.approx(expected, abs=0.5)
+
+
+def test_noise_dbfs_band_inside_the_skirt_fails():
+    with pytest.raises(ValueError, match="gives bins"):
+        noise_dbfs(np.ones(4096), 4096.0, 2.0, 100.0)

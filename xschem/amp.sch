@@ -391,89 +391,90 @@ T {CMFB1 sense 200 fF} 640 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2100 0 0 {name=CM1N model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2070 0 0 {name=l285 lab=o1n}
 C {devices/lab_pin.sym} 900 2130 0 0 {name=l286 lab=cm1s}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CR1P model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CR1P model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2070 0 0 {name=l287 lab=a1p}
 C {devices/lab_pin.sym} 1200 2130 0 0 {name=l288 lab=b1p}
-T {refresh 50 fF} 1240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2100 0 0 {name=CR1N model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {refresh 200 fF, as large as the sense pair, so a refresh removes about half the error} 1240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2100 0 0 {name=CR1N model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2070 0 0 {name=l289 lab=a1n}
 C {devices/lab_pin.sym} 1500 2130 0 0 {name=l290 lab=b1n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=S1APn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=S1APn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum switches: their charge injection into cm1s and cm2s shifts both CM levels} 1840 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 2070 0 0 {name=l291 lab=vcm1ref}
 C {devices/lab_pin.sym} 1780 2100 0 0 {name=l292 lab=p2}
 C {devices/lab_pin.sym} 1820 2130 0 0 {name=l293 lab=a1p}
 C {devices/lab_pin.sym} 1820 2100 0 0 {name=l294 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2100 0 0 {name=S1APp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2100 0 0 {name=S1APp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2070 0 0 {name=l295 lab=a1p}
 C {devices/lab_pin.sym} 2080 2100 0 0 {name=l296 lab=p2b}
 C {devices/lab_pin.sym} 2120 2130 0 0 {name=l297 lab=vcm1ref}
 C {devices/lab_pin.sym} 2120 2100 0 0 {name=l298 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=S1BPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=S1BPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2070 0 0 {name=l299 lab=ibn}
 C {devices/lab_pin.sym} 2380 2100 0 0 {name=l300 lab=p2}
 C {devices/lab_pin.sym} 2420 2130 0 0 {name=l301 lab=b1p}
 C {devices/lab_pin.sym} 2420 2100 0 0 {name=l302 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2100 0 0 {name=S1BPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2100 0 0 {name=S1BPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2070 0 0 {name=l303 lab=b1p}
 C {devices/lab_pin.sym} 2680 2100 0 0 {name=l304 lab=p2b}
 C {devices/lab_pin.sym} 2720 2130 0 0 {name=l305 lab=ibn}
 C {devices/lab_pin.sym} 2720 2100 0 0 {name=l306 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=S1ANn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=S1ANn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l307 lab=vcm1ref}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l308 lab=p2}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l309 lab=a1n}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l310 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=S1ANp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=S1ANp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2370 0 0 {name=l311 lab=a1n}
 C {devices/lab_pin.sym} 280 2400 0 0 {name=l312 lab=p2b}
 C {devices/lab_pin.sym} 320 2430 0 0 {name=l313 lab=vcm1ref}
 C {devices/lab_pin.sym} 320 2400 0 0 {name=l314 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=S1BNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=S1BNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2370 0 0 {name=l315 lab=ibn}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l316 lab=p2}
 C {devices/lab_pin.sym} 620 2430 0 0 {name=l317 lab=b1n}
 C {devices/lab_pin.sym} 620 2400 0 0 {name=l318 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2400 0 0 {name=S1BNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2400 0 0 {name=S1BNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2370 0 0 {name=l319 lab=b1n}
 C {devices/lab_pin.sym} 880 2400 0 0 {name=l320 lab=p2b}
 C {devices/lab_pin.sym} 920 2430 0 0 {name=l321 lab=ibn}
 C {devices/lab_pin.sym} 920 2400 0 0 {name=l322 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=S1CPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=S1CPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l323 lab=o1p}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l324 lab=p1}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l325 lab=a1p}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l326 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=S1CPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2400 0 0 {name=S1CPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2370 0 0 {name=l327 lab=a1p}
 C {devices/lab_pin.sym} 1480 2400 0 0 {name=l328 lab=p1b}
 C {devices/lab_pin.sym} 1520 2430 0 0 {name=l329 lab=o1p}
 C {devices/lab_pin.sym} 1520 2400 0 0 {name=l330 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=S1DPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=S1DPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2370 0 0 {name=l331 lab=cm1s}
 C {devices/lab_pin.sym} 1780 2400 0 0 {name=l332 lab=p1}
 C {devices/lab_pin.sym} 1820 2430 0 0 {name=l333 lab=b1p}
 C {devices/lab_pin.sym} 1820 2400 0 0 {name=l334 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=S1DPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=S1DPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2370 0 0 {name=l335 lab=b1p}
 C {devices/lab_pin.sym} 2080 2400 0 0 {name=l336 lab=p1b}
 C {devices/lab_pin.sym} 2120 2430 0 0 {name=l337 lab=cm1s}
 C {devices/lab_pin.sym} 2120 2400 0 0 {name=l338 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=S1CNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=S1CNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2370 0 0 {name=l339 lab=o1n}
 C {devices/lab_pin.sym} 2380 2400 0 0 {name=l340 lab=p1}
 C {devices/lab_pin.sym} 2420 2430 0 0 {name=l341 lab=a1n}
 C {devices/lab_pin.sym} 2420 2400 0 0 {name=l342 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2400 0 0 {name=S1CNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2400 0 0 {name=S1CNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2370 0 0 {name=l343 lab=a1n}
 C {devices/lab_pin.sym} 2680 2400 0 0 {name=l344 lab=p1b}
 C {devices/lab_pin.sym} 2720 2430 0 0 {name=l345 lab=o1n}
 C {devices/lab_pin.sym} 2720 2400 0 0 {name=l346 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=S1DNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=S1DNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2670 0 0 {name=l347 lab=cm1s}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l348 lab=p1}
 C {devices/lab_pin.sym} 20 2730 0 0 {name=l349 lab=b1n}
 C {devices/lab_pin.sym} 20 2700 0 0 {name=l350 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2700 0 0 {name=S1DNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2700 0 0 {name=S1DNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2670 0 0 {name=l351 lab=b1n}
 C {devices/lab_pin.sym} 280 2700 0 0 {name=l352 lab=p1b}
 C {devices/lab_pin.sym} 320 2730 0 0 {name=l353 lab=cm1s}
@@ -485,91 +486,91 @@ T {CMFB2 sense 200 fF} 640 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2700 0 0 {name=CM2N model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2670 0 0 {name=l357 lab=o2n}
 C {devices/lab_pin.sym} 900 2730 0 0 {name=l358 lab=cm2s}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2700 0 0 {name=CR2P model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2700 0 0 {name=CR2P model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 2670 0 0 {name=l359 lab=a2p}
 C {devices/lab_pin.sym} 1200 2730 0 0 {name=l360 lab=b2p}
-T {refresh 50 fF} 1240 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2700 0 0 {name=CR2N model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {refresh 200 fF, connected in phase 1 so that o2 is held where it is used} 1240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2700 0 0 {name=CR2N model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2670 0 0 {name=l361 lab=a2n}
 C {devices/lab_pin.sym} 1500 2730 0 0 {name=l362 lab=b2n}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2700 0 0 {name=S2APn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2700 0 0 {name=S2APn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2670 0 0 {name=l363 lab=vcm2ref}
-C {devices/lab_pin.sym} 1780 2700 0 0 {name=l364 lab=p1}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l364 lab=p2}
 C {devices/lab_pin.sym} 1820 2730 0 0 {name=l365 lab=a2p}
 C {devices/lab_pin.sym} 1820 2700 0 0 {name=l366 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2700 0 0 {name=S2APp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2700 0 0 {name=S2APp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2670 0 0 {name=l367 lab=a2p}
-C {devices/lab_pin.sym} 2080 2700 0 0 {name=l368 lab=p1b}
+C {devices/lab_pin.sym} 2080 2700 0 0 {name=l368 lab=p2b}
 C {devices/lab_pin.sym} 2120 2730 0 0 {name=l369 lab=vcm2ref}
 C {devices/lab_pin.sym} 2120 2700 0 0 {name=l370 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2700 0 0 {name=S2BPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2700 0 0 {name=S2BPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2670 0 0 {name=l371 lab=ibp}
-C {devices/lab_pin.sym} 2380 2700 0 0 {name=l372 lab=p1}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l372 lab=p2}
 C {devices/lab_pin.sym} 2420 2730 0 0 {name=l373 lab=b2p}
 C {devices/lab_pin.sym} 2420 2700 0 0 {name=l374 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 2700 0 0 {name=S2BPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 2700 0 0 {name=S2BPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2670 0 0 {name=l375 lab=b2p}
-C {devices/lab_pin.sym} 2680 2700 0 0 {name=l376 lab=p1b}
+C {devices/lab_pin.sym} 2680 2700 0 0 {name=l376 lab=p2b}
 C {devices/lab_pin.sym} 2720 2730 0 0 {name=l377 lab=ibp}
 C {devices/lab_pin.sym} 2720 2700 0 0 {name=l378 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=S2ANn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=S2ANn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l379 lab=vcm2ref}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=l380 lab=p1}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l380 lab=p2}
 C {devices/lab_pin.sym} 20 3030 0 0 {name=l381 lab=a2n}
 C {devices/lab_pin.sym} 20 3000 0 0 {name=l382 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=S2ANp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3000 0 0 {name=S2ANp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2970 0 0 {name=l383 lab=a2n}
-C {devices/lab_pin.sym} 280 3000 0 0 {name=l384 lab=p1b}
+C {devices/lab_pin.sym} 280 3000 0 0 {name=l384 lab=p2b}
 C {devices/lab_pin.sym} 320 3030 0 0 {name=l385 lab=vcm2ref}
 C {devices/lab_pin.sym} 320 3000 0 0 {name=l386 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=S2BNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=S2BNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2970 0 0 {name=l387 lab=ibp}
-C {devices/lab_pin.sym} 580 3000 0 0 {name=l388 lab=p1}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=l388 lab=p2}
 C {devices/lab_pin.sym} 620 3030 0 0 {name=l389 lab=b2n}
 C {devices/lab_pin.sym} 620 3000 0 0 {name=l390 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 900 3000 0 0 {name=S2BNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3000 0 0 {name=S2BNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 2970 0 0 {name=l391 lab=b2n}
-C {devices/lab_pin.sym} 880 3000 0 0 {name=l392 lab=p1b}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=l392 lab=p2b}
 C {devices/lab_pin.sym} 920 3030 0 0 {name=l393 lab=ibp}
 C {devices/lab_pin.sym} 920 3000 0 0 {name=l394 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=S2CPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=S2CPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2970 0 0 {name=l395 lab=o2p}
-C {devices/lab_pin.sym} 1180 3000 0 0 {name=l396 lab=p2}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l396 lab=p1}
 C {devices/lab_pin.sym} 1220 3030 0 0 {name=l397 lab=a2p}
 C {devices/lab_pin.sym} 1220 3000 0 0 {name=l398 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=S2CPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=S2CPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2970 0 0 {name=l399 lab=a2p}
-C {devices/lab_pin.sym} 1480 3000 0 0 {name=l400 lab=p2b}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=l400 lab=p1b}
 C {devices/lab_pin.sym} 1520 3030 0 0 {name=l401 lab=o2p}
 C {devices/lab_pin.sym} 1520 3000 0 0 {name=l402 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3000 0 0 {name=S2DPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3000 0 0 {name=S2DPn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2970 0 0 {name=l403 lab=cm2s}
-C {devices/lab_pin.sym} 1780 3000 0 0 {name=l404 lab=p2}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=l404 lab=p1}
 C {devices/lab_pin.sym} 1820 3030 0 0 {name=l405 lab=b2p}
 C {devices/lab_pin.sym} 1820 3000 0 0 {name=l406 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3000 0 0 {name=S2DPp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3000 0 0 {name=S2DPp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2970 0 0 {name=l407 lab=b2p}
-C {devices/lab_pin.sym} 2080 3000 0 0 {name=l408 lab=p2b}
+C {devices/lab_pin.sym} 2080 3000 0 0 {name=l408 lab=p1b}
 C {devices/lab_pin.sym} 2120 3030 0 0 {name=l409 lab=cm2s}
 C {devices/lab_pin.sym} 2120 3000 0 0 {name=l410 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3000 0 0 {name=S2CNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3000 0 0 {name=S2CNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2970 0 0 {name=l411 lab=o2n}
-C {devices/lab_pin.sym} 2380 3000 0 0 {name=l412 lab=p2}
+C {devices/lab_pin.sym} 2380 3000 0 0 {name=l412 lab=p1}
 C {devices/lab_pin.sym} 2420 3030 0 0 {name=l413 lab=a2n}
 C {devices/lab_pin.sym} 2420 3000 0 0 {name=l414 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 3000 0 0 {name=S2CNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3000 0 0 {name=S2CNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2970 0 0 {name=l415 lab=a2n}
-C {devices/lab_pin.sym} 2680 3000 0 0 {name=l416 lab=p2b}
+C {devices/lab_pin.sym} 2680 3000 0 0 {name=l416 lab=p1b}
 C {devices/lab_pin.sym} 2720 3030 0 0 {name=l417 lab=o2n}
 C {devices/lab_pin.sym} 2720 3000 0 0 {name=l418 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=S2DNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=S2DNn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3270 0 0 {name=l419 lab=cm2s}
-C {devices/lab_pin.sym} -20 3300 0 0 {name=l420 lab=p2}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l420 lab=p1}
 C {devices/lab_pin.sym} 20 3330 0 0 {name=l421 lab=b2n}
 C {devices/lab_pin.sym} 20 3300 0 0 {name=l422 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3300 0 0 {name=S2DNp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3300 0 0 {name=S2DNp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 3270 0 0 {name=l423 lab=b2n}
-C {devices/lab_pin.sym} 280 3300 0 0 {name=l424 lab=p2b}
+C {devices/lab_pin.sym} 280 3300 0 0 {name=l424 lab=p1b}
 C {devices/lab_pin.sym} 320 3330 0 0 {name=l425 lab=cm2s}
 C {devices/lab_pin.sym} 320 3300 0 0 {name=l426 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3300 0 0 {name=SH1Pn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -593,12 +594,12 @@ C {devices/lab_pin.sym} 1520 3270 0 0 {name=l439 lab=o1n}
 C {devices/lab_pin.sym} 1480 3300 0 0 {name=l440 lab=holdb}
 C {devices/lab_pin.sym} 1520 3330 0 0 {name=l441 lab=vcm1ref}
 C {devices/lab_pin.sym} 1520 3300 0 0 {name=l442 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=SH1Cn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3300 0 0 {name=SH1Cn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 3270 0 0 {name=l443 lab=ibn}
 C {devices/lab_pin.sym} 1780 3300 0 0 {name=l444 lab=hold}
 C {devices/lab_pin.sym} 1820 3330 0 0 {name=l445 lab=cm1s}
 C {devices/lab_pin.sym} 1820 3300 0 0 {name=l446 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 3300 0 0 {name=SH1Cp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3300 0 0 {name=SH1Cp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3270 0 0 {name=l447 lab=cm1s}
 C {devices/lab_pin.sym} 2080 3300 0 0 {name=l448 lab=holdb}
 C {devices/lab_pin.sym} 2120 3330 0 0 {name=l449 lab=ibn}
@@ -623,28 +624,27 @@ C {devices/lab_pin.sym} 320 3570 0 0 {name=l463 lab=o2n}
 C {devices/lab_pin.sym} 280 3600 0 0 {name=l464 lab=holdb}
 C {devices/lab_pin.sym} 320 3630 0 0 {name=l465 lab=vcm2ref}
 C {devices/lab_pin.sym} 320 3600 0 0 {name=l466 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3600 0 0 {name=SH2Cn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3600 0 0 {name=SH2Cn L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 3570 0 0 {name=l467 lab=ibp}
 C {devices/lab_pin.sym} 580 3600 0 0 {name=l468 lab=hold}
 C {devices/lab_pin.sym} 620 3630 0 0 {name=l469 lab=cm2s}
 C {devices/lab_pin.sym} 620 3600 0 0 {name=l470 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 900 3600 0 0 {name=SH2Cp L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3600 0 0 {name=SH2Cp L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 3570 0 0 {name=l471 lab=cm2s}
 C {devices/lab_pin.sym} 880 3600 0 0 {name=l472 lab=holdb}
 C {devices/lab_pin.sym} 920 3630 0 0 {name=l473 lab=ibp}
 C {devices/lab_pin.sym} 920 3600 0 0 {name=l474 lab=vdda}
-C {devices/lab_pin.sym} 1200 3570 0 0 {name=l475 lab=inp}
-C {devices/lab_pin.sym} 1200 3630 0 0 {name=l476 lab=vssa}
-C {devices/lab_pin.sym} 1500 3570 0 0 {name=l477 lab=inn}
-C {devices/lab_pin.sym} 1500 3630 0 0 {name=l478 lab=vssa}
-C {devices/lab_pin.sym} 1800 3570 0 0 {name=l479 lab=o1p}
-C {devices/lab_pin.sym} 1800 3630 0 0 {name=l480 lab=vssa}
-C {devices/lab_pin.sym} 2100 3570 0 0 {name=l481 lab=o1n}
-C {devices/lab_pin.sym} 2100 3630 0 0 {name=l482 lab=vssa}
-C {devices/lab_pin.sym} 2400 3570 0 0 {name=l483 lab=o2p}
-C {devices/lab_pin.sym} 2400 3630 0 0 {name=l484 lab=vssa}
-C {devices/lab_pin.sym} 2700 3570 0 0 {name=l485 lab=o2n}
-C {devices/lab_pin.sym} 2700 3630 0 0 {name=l486 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3900 0 0 {name=SEQ1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3870 0 0 {name=l487 lab=o1p}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l488 lab=p1b}
+C {devices/lab_pin.sym} 20 3930 0 0 {name=l489 lab=eqm}
+C {devices/lab_pin.sym} 20 3900 0 0 {name=l490 lab=vssa}
+T {o1 equalised in each non-overlap gap, so the floating Miller plate meets o2 at its own level} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3900 0 0 {name=SEQ2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3870 0 0 {name=l491 lab=eqm}
+C {devices/lab_pin.sym} 280 3900 0 0 {name=l492 lab=p2b}
+C {devices/lab_pin.sym} 320 3930 0 0 {name=l493 lab=o1n}
+C {devices/lab_pin.sym} 320 3900 0 0 {name=l494 lab=vssa}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=inp}

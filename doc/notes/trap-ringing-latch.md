@@ -1,0 +1,7 @@
+# Trapezoidal ringing flipped bit at a clock edge
+
+With the bit-window check in the post scripts, 300-sample records at tt failed on a single change of bit that came with a rising or a falling clk edge instead of after cclk. mod_dc at tt (schematic, TMAX 50 ns) and offset mismatch sample 2 at tt both showed it at t = 488.328 us, two unrelated records meeting the same instant. Every node of those records alternated in sign from one time point to the next (clk by 10 uV, the inputs by 5 mV), which is the trapezoidal rule's ringing after a breakpoint.
+
+Running offset sample 2 again by hand with signoff's own deck and .spiceinit reproduced the change with the trapezoidal rule and lost it with `.options method=gear`, which also removed the ringing. The same deck stopped at 489 us instead of at the end of the record did not show the change at all, so the flip belongs to the integration and not to the comparator.
+
+Fix: every whole-modulator bench runs with Gear integration (benches/modulator_sources.inc). That run took about 1.6 times the time points of the trapezoidal one at the same TMAX, still fewer than the 10 ns cap of the first cut.
