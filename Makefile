@@ -4,7 +4,7 @@ CELLS := amp bias clkgen comparator tgate tgate_lvt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost
+.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost crossings tone
 
 all: build
 
@@ -35,19 +35,30 @@ signoff: build layout
 check: test signoff
 
 # over-range recovery on transistors at tt, about an hour of one core
-overrange: build
+overrange: build layout
 	signoff sim sweeps/modulator_sweeps.toml overrange --corner tt
 
 # input pair gm against input common mode, slow-cold and fast-hot
-input-cm: build
+input-cm: build layout
 	for corner in ss_cold ff_hot; do \
 		signoff sim sweeps/modulator_sweeps.toml input_cm --corner $$corner --schematic \
 			--out build/signoff/input_cm_$$corner || exit 1; \
 	done
 
 # two-stage margin with 0 to 1 pF more on o2 at ss_cold
-o2-load: build
+o2-load: build layout
 	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
+
+# each block's shortest bench at the four crossing corners, about half an
+# hour of CPU on four cores
+CROSSINGS := ss_hot,ff_hot_low,ss_rc_low_cold,ff_rc_high_hot
+crossings: build layout
+	-signoff sim sweeps/crossings.toml amp_loop startup tgate clkgen comparator powerdown \
+		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
+
+# -6 dBFS tone at 1.024 MHz and ss_cold, about an hour of one core
+tone: build layout
+	signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold
 
 # CPU seconds of one sample period, by difference: mod_dc at tt on one thread
 # with 60 periods and with none, so that model loading, the operating point

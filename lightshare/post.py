@@ -32,6 +32,10 @@ SETTLE_SAMPLES = 8
 # bit may change only early in phase 1, from the rising clk edge through this
 # share of the period; the latch must hold it through phase 2.
 DECISION_WINDOW = 0.25
+# A change caused by the clk edge itself can be interpolated up to this far
+# ahead of the edge's mid-rail crossing (1 ns of the 2 ns edge, and the time
+# step across it); such a change counts as the edge's own.
+EDGE_LEAD = 2e-9
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 RECOVERY_TOLERANCE = 0.01
@@ -93,8 +97,8 @@ class Record:
         start = rises[rises < self.times[0]]
         if start.size == 0:
             raise ValueError(f"{self.path}: no rising clk edge before the first valid sample")
-        changes = changes[changes >= start[-1]]
-        last_rise = rises[np.searchsorted(rises, changes, side="right") - 1]
+        changes = changes[changes >= start[-1] - EDGE_LEAD]
+        last_rise = rises[np.searchsorted(rises, changes + EDGE_LEAD, side="right") - 1]
         late = changes - last_rise > DECISION_WINDOW * period
         if late.any():
             when = changes[late]

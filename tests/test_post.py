@@ -18,7 +18,7 @@ PATTERN = [1, 1, 1, -1]  # sinc2 average exactly 0.5
 
 # Record writer
 
-def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, late=()):
+def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, late=(), lead=None):
     """Write a wrdata-style record from per-cycle levels.
 
     Every level moves from its old to its new value over the decision time
@@ -31,7 +31,20 @@ def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, l
     for k in range(count):
         rise = k * PERIOD + EDGE
         fall = rise + PERIOD / 2
-        if decision is None:
+        if lead is not None and k > 0:
+            # clk ramps over the edge, so points inside it take its value
+            start, end = rise - lead - 0.2e-9, rise - lead
+            edge = lambda t: VDD * min(max((t - rise + EDGE / 2) / EDGE, 0.0), 1.0)
+            points = sorted([(start, max(k - 1, 0)), (end, k), (rise - EDGE / 2, None),
+                             (rise + EDGE / 2, None), (fall - EDGE / 2, k)])
+            for time, level in points:
+                times.append(time)
+                clk.append(edge(time))
+                index.append(level if level is not None else (k if time >= end else max(k - 1, 0)))
+            times.append(fall + EDGE / 2)
+            clk.append(0.0)
+            index.append(k)
+        elif decision is None:
             times += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
             clk += [0.0, VDD, VDD, 0.0]
             index += [max(k - 1, 0), k, k, k]
@@ -130,6 +143,16 @@ def test_bit_changes_early_in_phase_one_pass(tmp_path, capsys, decision):
 def test_one_late_change_fails(tmp_path, capsys, cycle):
     path = dc_record(tmp_path, 0.4, late=(cycle,))
     check_fails(capsys, "1 change(s) of bit outside the decision window", "dc", path)
+
+
+@pytest.mark.parametrize("lead, fails", [(0.5e-9, False), (1.5e-9, False), (3e-9, True), (20e-9, True)])
+def test_change_just_ahead_of_the_rising_edge(tmp_path, capsys, lead, fails):
+    # a change up to EDGE_LEAD before the edge's crossing belongs to the edge
+    code, values, err = run(capsys, "dc", dc_record(tmp_path, 0.4, lead=lead))
+    if fails:
+        assert code != 0 and "outside the decision window" in err
+    else:
+        assert code == 0, err
 
 
 def test_late_changes_before_the_valid_samples_are_not_judged(tmp_path, capsys):
