@@ -57,6 +57,46 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - medium
      - amp_ac and amp_loop run both speed settings and print the worse figure under the row name, each setting under its own name. The whole modulator runs a DC point at 1.024 MHz at ss_cold.
      - Row ``function_fast`` (mod_dc_fast at ss_cold) and the speed-setting figures of amp_ac and amp_loop.
+   * - D1
+     - The wake-up figure was read at the first in-band sample against the record's last sample, and the o2 common mode moved with the signal.
+     - high
+     - ``lightshare.post wakeup`` takes the first valid sample after which every later one stays in the band, against levels averaged over the last 8 samples, with 8 in-band samples before them. The CMFB refresh and preset switches are minimum size, the refresh capacitors are 200 fF and CMFB2 refreshes in phase 1 (notes/o2-common-mode.md).
+     - wakeup at every corner from both sense-capacitor starts; post-script tests with a trace that enters the band and leaves it.
+   * - D2
+     - settle_int1 was read on the first phase 1 after a short reset.
+     - high
+     - Two series NMOS switches join o1p and o1n in each non-overlap gap (notes/settle-steady-state.md).
+     - settle picks, after the 24-period reset and 16 running periods, the phase with a bit change and the largest step times carried x2, and stretches it.
+   * - D3
+     - bit and bitb were both low for a gate delay, so both DAC switch pairs joined refp and refn.
+     - medium
+     - Break-before-make DAC drive in integrator 1 (notes/dac-overlap.md).
+     - dac_charge prints the overlap time, held at zero by ``dac_break_before_make``, and the charge from refp per change.
+   * - D4
+     - hold was released asynchronously.
+     - medium
+     - A master-slave flip-flop in clkgen releases hold only at a falling clk edge (notes/hold-release.md).
+     - hold_release moves the rst edge through one period in 8 steps at ss_cold (rows ``hold_aligned``, ``hold_first_decision``, ``hold_dac_settled``).
+   * - D5
+     - ``.tran 10n`` capped every step at 10 ns.
+     - medium
+     - The modulator benches cap the step at 50 ns (``tmax``) and use Gear integration (notes/trap-ringing-latch.md).
+     - mod_dc at tt with TMAX 10 and 50 ns; ``make cpu-cost`` measures a period by difference of 60 and 0 periods.
+   * - D6
+     - powerdown and the offset samples reached their operating point only through a fallback, and part of the figure could be the start's tail.
+     - low
+     - None needed, see the result.
+     - powerdown at ss_cold and ff_hot with records of 2, 8 and 32 periods.
+   * - D7
+     - bit changed at the end of phase 1 at ff_hot.
+     - high
+     - The SR latch accepts a resolved StrongARM only, in a window of 6 to 8 ns after cclk rises, and the precharge pull-downs follow the tail (notes/comparator-late-bit.md).
+     - Every post script that reads bit fails on a change more than a quarter period after the rising clk edge (or more than 2 ns ahead of it); comparator bench rows ``comparator_late_bit`` and ``comparator_sign``.
+   * - D8
+     - An unshaped in-band floor at 1.024 MHz and ss_cold.
+     - medium
+     - Open, see the result.
+     - ``make tone``: the -6 dBFS tone at 1.024 MHz and ss_cold, at two tolerance settings.
 
 Results
 -------
@@ -87,3 +127,19 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
      - 3.8 s of CPU a period (``make cpu-cost``, measured while CI used every core). The whole CI run took 32 minutes on 8 cores; with the margin of 2 it would be near an hour, so the sizing rule is not met and stays open.
    * - C1
      - At 1.024 MHz the two-stage margin is 90 to 92 degrees and the gain 91 dB or more at every corner, and the modulator at 1.024 MHz and ss_cold has 0.012% FS of DC error (``function_fast``). The case's concern did not show: the doubled currents raise gm2 with gm1, and the first stage keeps 0.56 V across its tail.
+   * - D1
+     - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts), with the o2 common mode within 0.14 mV over the last eight samples (signoff sim runs of the wakeup bench). On the extracted amplifier with Gear integration at ff_hot the o2 common mode swings about 25 mV over a ten-period cycle of the 0.3 V input, so the band never holds and the row stays pending. The cause on the layout is not found yet; the extracted o2p and o2n carry 134 and 147 fF.
+   * - D2
+     - Steady-state settle on the extracted amplifier: 0.032% at ss_cold and 0.0036% at tt (signoff sim runs of this version), 0.0023% at ff_hot (extracted, earlier layout of the same schematic). On the schematic at ss_cold it was 0.045%.
+   * - D3
+     - Overlap 2.23 ns in all over 11 changes before, 0 after. The charge from refp per change, 0.999 pC before and 1.016 pC after, does not tell the drives apart (dac_charge, tt, schematic).
+   * - D4
+     - hold fell 1.1 to 1.3 ns after the falling clk edge in all 8 steps at every corner, and the first decision came 12 to 18 ns after clk rose (hold_release, schematic).
+   * - D5
+     - mod_dc at tt (schematic, trapezoidal): 149,575 time points and 0.037% FS at TMAX 10 ns, 59,522 points and 0.012% FS at 50 ns. Over the 40 sinc-squared windows of each record the DC error spreads by 0.024% and 0.022% (standard deviation), so the two settings differ by about one spread. With Gear integration the same record took about 1.6 times the points of the trapezoidal one. The ramp, settle and wake-up were not compared between the two settings.
+   * - D6
+     - powerdown gave 0.00184, 0.00183 and 0.00184 uA at ss_cold and 0.00436 uA at ff_hot for records of 2, 8 and 32 periods (schematic), so the figure does not move with the record's length. The operating point converged by gmin and source stepping.
+   * - D7
+     - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records two more kinds of change at a clk edge showed up. Those at single instants common to unrelated records went away with Gear integration. One kind remains in some periods on the extracted amplifier: bit drops within the simulator's step across the rising clk edge and returns with the decision about 15 ns later, while Cs1 is still off the DAC node. It is counted as the edge's own change; its cause in the comparator's window logic is not found yet.
+   * - D8
+     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. The run with tenfold tighter tolerances and the run with the fixed comparator did not finish.

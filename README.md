@@ -20,31 +20,24 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem, with junction areas and estimated wire loads) simulated by the CI sign-off run `signoff run signoff/modulator.toml` of this version, at the three corners of the specification (tt: 1.8 V, 27 C; ss_cold: 1.71 V, 0 C, high R and C; ff_hot: 1.89 V, 85 C, low R and C). Nothing is extracted yet, because the amplifier is not drawn. The worst corner is given.
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from `signoff sim` runs of single benches of this version at the corners named; the whole CI run of this version was started on a clean clone and its figures are not recorded here.
 
-| row | limit | result, worst corner | status |
+| row | limit | result | status |
 |---|---|---|---|
-| function_typical: ramp error of the sinc-squared output, 256 kHz | 0.5 % FS | 0.064 % FS (tt) | met |
-| function_corners: DC error at 0.3 V, 256 kHz | 0.5 % FS | 0.061 % FS (ff_hot) | met |
-| function_fast: DC error at 0.3 V, 1.024 MHz (project row) | 0.5 % FS | 0.012 % FS (ss_cold) | met |
-| function_mismatch: zero-input offset, 8 samples | 1 % FS | 1.05 % FS (tt, sample 7) | pending |
-| offset_sigma (stretch) | 2 mV | 3.9 mV | missed |
-| pm_two_stage | 55 deg | 70.8 deg (ss_cold) | met |
-| pm_one_stage | 55 deg | 88.2 deg (ff_hot) | met |
-| pm_cm_first | 55 deg | 80.3 deg (tt) | met |
-| pm_cm_second | 55 deg | 103.1 deg (ff_hot) | met |
-| gain_two_stage | 65 dB | 91.2 dB (ff_hot, 1.024 MHz) | met |
-| settle_int1: integrator 1 at 1.024 MHz, largest step | 0.05 % | 0.035 % (ss_cold) | met |
-| bias_startup | 40 us | 1.1 us (ss_cold) | met |
-| wakeup | 40 us | 54.7 us (ff_hot); 27.3 us at tt | pending |
-| pd_current | 1 uA | 0.045 uA (ss_cold) | met |
-| power, 256 kHz | 150 uW | 80.0 uW (tt) | met |
-| sndr, model_agreement, sndr_fast | | model not built | pending |
-| sequencer rows | | sequencer not built | pending |
+| pm_two_stage | 55 deg | 57.2 (tt), 60.4 (ss_cold), 61.3 (ff_hot) deg, extracted | met |
+| pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 77.7 deg or more at the three corners, extracted | met |
+| gain_two_stage | 65 dB | 110.0 dB (ss_cold), extracted | met |
+| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.032 % (ss_cold), 0.0036 % (tt), extracted | met |
+| function_mismatch, 8 samples at tt | 1 % FS | 0.56 % FS worst (4.5 mV), extracted | met |
+| offset_sigma (stretch) | 2 mV | about 2.2 mV over the samples run | missed |
+| wakeup | 40 us | met on the schematic (39.1 us worst, ff_hot); on the extracted amplifier at ff_hot the o2 common mode swings about 25 mV with the signal | pending |
+| ac_operating_point, loop_operating_point | 5 mV | 783 mV at ss_cold and 1.024 MHz on the extracted amplifier | pending |
 
-The margins and the gain are the worse of the two speed settings. The rows marked (extracted) in the specification (the four margins and settle_int1) are met here on the schematic only; their extracted figures wait for the amplifier layout. The project's own rows from the design review are in doc/design_review.rst.
+The drawn cell is 155.8 um by 230.2 um (35,828 um2, `signoff run signoff/amp.toml`).
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
+![amplifier layout](doc/amp_layout.png)
+
+The design review's findings D1 to D8 and their results are in doc/design_review.rst. Rows that are not met and parts that are not built yet are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
 
 ## Getting started
 
@@ -64,6 +57,7 @@ The first command installs the Python packages and runs the main job: the whole 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: amp, bias, clkgen, comparator, tgate, tgate_lvt |
+| layout/ | the Magic script that draws the amp cell, and its plot script |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
 | benches/ | ngspice decks of every specification row, and their shared includes |
 | lightshare/ | sinc-squared decimation, SNDR and the post scripts of the benches |
@@ -74,8 +68,8 @@ The first command installs the Python packages and runs the main job: the whole 
 
 ## CPU cost
 
-`make cpu-cost` runs 50 periods of mod_dc at tt on one thread and divides the CPU time by 50. It gave 3.8 s of CPU a sample period, model loading and the power-down start included, measured while a CI run used every core (schematic). The CI configuration simulates about 5,300 transistor periods (300 for each DC point and mismatch sample, 420 for the ramp), about 5.5 hours of CPU at that rate. On 8 cores the whole CI run took 32 minutes, of which the specification check was 1,905 s, with mod_ramp alone about 26 minutes. signoff starts the benches in the order of the specification's rows, so mod_ramp starts some minutes in. A margin of 2 on the measured cost, as the design review asked, would put CI near an hour, and the records are already at the length that the 256-sample sinc-squared average needs, so that margin is not met and the item stays open in doc/design_review.rst.
+The modulator benches run with Gear integration and a 50 ns cap on the time step. `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread). It has not been run on this version, and the wall and CPU time of a whole CI run of this version are not recorded yet. The steady-state settle bench takes 10 to 17 minutes a corner, so the whole run is expected to be longer than the first cut's 22 minutes on 8 cores.
 
 ## Not built yet
 
-The behavioural model, the wake-up sequencer, the amplifier layout and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them.
+The behavioural model, the wake-up sequencer and the datasheet are not built yet, and the crossings have not been run; signoff/pending lists them with the rows that wait for them.
