@@ -30,7 +30,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | settle_int1, steady state, 1.024 MHz | 0.05 % | 0.032 % (ss_cold), 0.0036 % (tt), extracted | met |
 | function_mismatch, 8 samples at tt | 1 % FS | 0.56 % FS worst (4.5 mV), extracted | met |
 | offset_sigma (stretch) | 2 mV | about 2.2 mV over the samples run | missed |
-| wakeup | 40 us | met on the schematic (39.1 us worst, ff_hot); on the extracted amplifier at ff_hot the o2 common mode swings about 25 mV with the signal | pending |
+| wakeup | 40 us | met on the schematic (39.1 us worst, ff_hot); on the extracted amplifier the common modes move with the signal and no settled band is shown at any corner (CI run of 066df56) | pending |
 | ac_operating_point, loop_operating_point | 5 mV | 783 mV at ss_cold and 1.024 MHz on the extracted amplifier | pending |
 
 The drawn cell is 155.8 um by 230.2 um (35,828 um2, `signoff run signoff/amp.toml`).
