@@ -20,23 +20,35 @@ def floor_dbc(bits, fs, band_hz, tone_hz=None):
     return float(10 * np.log10(noise_power / noise_bins / signal_power))
 
 
+def windowed_power(bits, fs):
+    """Checked record's one-sided power spectrum with a 4-term Blackman-Harris window."""
+    x = np.asarray(bits, dtype=float)
+    if x.ndim != 1:
+        raise ValueError(f"record must be 1-D, got shape {x.shape}")
+    if x.size < MIN_SAMPLES:
+        raise ValueError(f"record needs at least {MIN_SAMPLES} samples, got {x.size}")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("record contains non-finite values")
+    if not fs > 0:
+        raise ValueError(f"fs must be positive, got {fs}")
+    window = windows.blackmanharris(x.size, sym=False)
+    return np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
+
+
 def noise_dbfs(bits, fs, low_hz, high_hz):
     """Mean noise power of one bin from low_hz to high_hz against a full-scale sine.
 
     Bits are +-1, so a full-scale sine has amplitude 1. The band must lie
     above any tone and its window skirt.
     """
-    x = np.asarray(bits, dtype=float)
-    if x.ndim != 1 or x.size < MIN_SAMPLES:
-        raise ValueError(f"record needs at least {MIN_SAMPLES} samples")
-    n = x.size
+    power = windowed_power(bits, fs)
+    n = np.asarray(bits).size
     low_bin = int(np.ceil(low_hz * n / fs - 1e-9))
     high_bin = int(np.floor(high_hz * n / fs + 1e-9))
     if low_bin <= SPREAD or high_bin > n // 2 or high_bin - low_bin < 2:
         raise ValueError(f"band {low_hz} to {high_hz} Hz gives bins {low_bin} to {high_bin} of a {n}-point record")
 
     window = windows.blackmanharris(n, sym=False)
-    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
     sine = np.sin(2 * np.pi * (n // 4) * np.arange(n) / n)
     reference = (np.abs(np.fft.rfft(sine * window)) ** 2).sum()
     return float(10 * np.log10(power[low_bin : high_bin + 1].mean() / reference))
@@ -50,17 +62,8 @@ def band_powers(bits, fs, band_hz, tone_hz=None):
     as noise plus distortion. Without tone_hz the tone is the largest
     in-band bin above the DC skirt.
     """
-    x = np.asarray(bits, dtype=float)
-    if x.ndim != 1:
-        raise ValueError(f"record must be 1-D, got shape {x.shape}")
-    if x.size < MIN_SAMPLES:
-        raise ValueError(f"record needs at least {MIN_SAMPLES} samples, got {x.size}")
-    if not np.all(np.isfinite(x)):
-        raise ValueError("record contains non-finite values")
-    if not fs > 0:
-        raise ValueError(f"fs must be positive, got {fs}")
-
-    n = x.size
+    power = windowed_power(bits, fs)
+    n = np.asarray(bits).size
     band_bin = int(np.floor(band_hz * n / fs + 1e-9))
     if band_bin > n // 2:
         raise ValueError(f"band {band_hz} Hz is above Nyquist ({fs / 2} Hz)")
@@ -71,8 +74,6 @@ def band_powers(bits, fs, band_hz, tone_hz=None):
             f"a {n}-point record"
         )
 
-    window = windows.blackmanharris(n, sym=False)
-    power = np.abs(np.fft.rfft((x - x.mean()) * window)) ** 2
     in_band = power[: band_bin + 1]
 
     # Tone bin
