@@ -78,7 +78,7 @@ clean:
 	rm -rf build
 
 # amplifier layout, drawn in Magic batch from the current amp netlist
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot coupling
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/amp.gds
@@ -92,3 +92,9 @@ build/layout/amp.gds: layout/amp.tcl build/xschem/amp.spice
 # small picture of the cell for the docs
 layout-plot: build/layout/amp.gds
 	klayout -zz -r layout/plot.py -rd gds=build/layout/amp.gds -rd png=doc/amp_layout.png
+
+# coupling between the nets of the extracted amplifier, summed per pair, with
+# the unbalanced pairs and the signal coupling onto bias and CM nets
+coupling: build/layout/amp.gds
+	signoff extract signoff/modulator.toml amp --to build/extract
+	$(PYTHON) layout/coupling.py --all build/extract/amp.spice

@@ -147,15 +147,15 @@ proc via1 {x y} {
     centred metal2 $x $y 0.26 0.32
     centred via1 $x $y 0.26 0.26
 }
-proc via2 {x y} {
-    centred metal2 $x $y 0.46 0.46
-    centred metal3 $x $y 0.46 0.46
-    centred via2 $x $y 0.28 0.28
+set via_sizes {
+    via2 {metal2 metal3 0.46 0.28}
+    via3 {metal3 metal4 0.5 0.4}
 }
-proc via3 {x y} {
-    centred metal3 $x $y 0.5 0.5
-    centred metal4 $x $y 0.5 0.5
-    centred via3 $x $y 0.4 0.4
+proc via {cut x y} {
+    lassign [dict get $::via_sizes $cut] lower upper pad side
+    centred $lower $x $y $pad $pad
+    centred $upper $x $y $pad $pad
+    centred $cut $x $y $side $side
 }
 proc mcon {x y} {
     centred locali $x $y 0.4 0.4
@@ -325,6 +325,63 @@ proc unit_channels {unit} {
     }
 }
 
+# Track order, from the side nearest the devices outward. A vssa shield
+# track stands at each end and between classes, so that no signal track runs
+# beside a bias or common-mode track and cm1s never runs beside cm2s.
+# Differential pairs come first. In a channel each pair has its own shields,
+# so that the straps of both halves cross the same tracks. Among the trunks
+# the pairs are mirrored about their centre instead (p halves in reverse, then
+# n halves), so that both halves have the same neighbours at the same
+# distance.
+set pair_order {o1 g2 o2 rz cc fold top a1 b1 a2 b2 in}
+set classes {
+    clock {p1 p1b p2 p2b hold holdb}
+    cm1 {cm1s cm1g eqm}
+    bias {vdda ibp ibn vbnc vbpc vcm1ref vcm2ref sh1 sh2 sh3 sh4 tail}
+    cm2 {cm2s cm2g}
+}
+proc net_of {key} {return [lindex [split $key #] 0]}
+proc partner {net} {
+    global pair_order
+    if {[regexp {^(.*)([pn])$} $net -> pair side] && $pair in $pair_order} {
+        return $pair[string map {p n n p} $side]
+    }
+    return ""
+}
+proc track_order {nets style} {
+    global pair_order classes
+    set groups {}
+    set near {}
+    set far {}
+    foreach pair $pair_order {
+        set found [lmap side {p n} {expr {"$pair$side" in $nets}}]
+        if {$found eq {1 1}} {
+            if {$style eq "shielded"} {
+                lappend groups [list ${pair}p ${pair}n]
+            } else {
+                set near [linsert $near 0 ${pair}p]
+                lappend far ${pair}n
+            }
+        } elseif {$found ne {0 0}} {
+            error "$pair has one side only in $nets"
+        }
+    }
+    if {[llength $near]} {lappend groups [concat $near $far]}
+    dict for {class members} $classes {
+        set group [lmap net $members {expr {$net in $nets ? $net : [continue]}}]
+        if {[llength $group]} {lappend groups $group}
+    }
+    set keys {}
+    foreach group $groups {
+        lappend keys vssa#[llength $keys] {*}$group
+    }
+    if {[llength $keys] || "vssa" in $nets} {lappend keys vssa#[llength $keys]}
+    foreach net $nets {
+        if {$net ne "vssa" && $net ni $keys} {error "$net has no track class"}
+    }
+    return $keys
+}
+
 load amp
 drc off
 snap internal
@@ -366,29 +423,39 @@ set reach [dict create]
 dict for {channel nets} $channel_nets {
     foreach net [dict keys $nets] {dict lappend reach $net $channel}
 }
-set trunks {}
-foreach net [lsort [dict keys $reach]] {
-    if {[llength [dict get $reach $net]] > 1 || $net eq "vssa"} {lappend trunks $net}
+set trunk_nets {}
+foreach net [dict keys $reach] {
+    if {[llength [dict get $reach $net]] > 1} {lappend trunk_nets $net}
 }
+set trunks [lreverse [track_order $trunk_nets mirrored]]
 set trunk_x [dict create]
 set x [expr {$ring_margin + 1.0}]
-foreach net $trunks {
-    dict set trunk_x $net $x
+foreach key $trunks {
+    dict set trunk_x $key $x
     set x [expr {$x + $trunk_pitch}]
 }
+set shield_trunks [lmap key $trunks {expr {[net_of $key] eq "vssa" ? $key : [continue]}}]
 set rows_x [expr {$x + 1.5}]
 
-# Track heights of a channel
+# Track heights of a channel. A channel below its row counts its tracks
+# down from the row, one above it counts them up. Straps of vssa land on the
+# shield next to the row.
 set track_y [dict create]
 proc channel {name y} {
     global channel_nets track_y track_pitch channel_margin
-    set nets [lsort [dict keys [dict get $channel_nets $name]]]
+    set keys [track_order [dict keys [dict get $channel_nets $name]] shielded]
+    if {[string match *.bottom $name]} {set keys [lreverse $keys]}
     set k 0
-    foreach net $nets {
-        dict set track_y $name $net [expr {$y + $channel_margin + $k * $track_pitch}]
+    foreach key $keys {
+        dict set track_y $name $key [expr {$y + $channel_margin + $k * $track_pitch}]
         incr k
     }
-    return [expr {$y + 2 * $channel_margin + max(0, [llength $nets] - 1) * $track_pitch}]
+    return [expr {$y + 2 * $channel_margin + max(0, [llength $keys] - 1) * $track_pitch}]
+}
+proc track_key {channel net} {
+    if {$net ne "vssa"} {return $net}
+    set shields [lsearch -all -inline [dict keys [dict get $::track_y $channel]] vssa#*]
+    return [lindex $shields [expr {[string match *.bottom $channel] ? "end" : 0}]]
 }
 
 # Drawing state
@@ -517,28 +584,51 @@ foreach item $straps {
     lassign $item net channel x y0
     set parts [split $channel .]
     set base [join [lrange $parts 0 1] .]
-    set ty [dict get $track_y $base $net]
+    set key [track_key $base $net]
+    set ty [dict get $track_y $base $key]
     if {[lindex $parts 2] eq "m4"} {
         rect metal4 [expr {$x - $cap_strap / 2.0}] $y0 [expr {$x + $cap_strap / 2.0}] [expr {$ty - 0.25}]
-        via3 $x $ty
-        via2 $x $ty
+        via via3 $x $ty
+        via via2 $x $ty
         via1 $x $ty
     } else {
         rect metal2 [expr {$x - $strap_width / 2.0}] $y0 [expr {$x + $strap_width / 2.0}] $ty
         via1 $x $ty
     }
-    dict lappend track_span $base.$net $x
+    dict lappend track_span $base.$key $x
 }
 
-# Tracks, run out to their trunk where the net has one
-dict for {channel nets} $track_y {
-    dict for {net ty} $nets {
-        set xs [dict get $track_span $channel.$net]
-        if {[dict exists $trunk_x $net]} {
-            set xt [dict get $trunk_x $net]
+# Tracks, run out to their trunk where the net has one. Both tracks of a pair
+# span the straps and trunks of both, so that they are equally long and cross
+# the same trunks. Shields run the whole channel, from the leftmost
+# trunk to the last strap, and tie to every vssa trunk they cross.
+set trunk_span [dict create]
+dict for {channel keys} $track_y {
+    set channel_end 0
+    dict for {key ty} $keys {
+        if {[dict exists $track_span $channel.$key]} {
+            set channel_end [expr {max($channel_end, [tcl::mathfunc::max {*}[dict get $track_span $channel.$key]])}]
+        }
+    }
+    dict for {key ty} $keys {
+        set xs [list]
+        if {[dict exists $track_span $channel.$key]} {set xs [dict get $track_span $channel.$key]}
+        set taps [list]
+        if {[net_of $key] eq "vssa"} {
+            lappend xs $channel_end
+            set taps $shield_trunks
+        } elseif {[dict exists $trunk_x $key]} {
+            set taps [list $key]
+        }
+        set other [partner $key]
+        if {[dict exists $track_span $channel.$other]} {lappend xs {*}[dict get $track_span $channel.$other]}
+        if {[dict exists $trunk_x $other]} {lappend xs [dict get $trunk_x $other]}
+        foreach trunk $taps {
+            set xt [dict get $trunk_x $trunk]
             lappend xs $xt
             via1 $xt $ty
-            via2 $xt $ty
+            via via2 $xt $ty
+            dict lappend trunk_span $trunk $ty
         }
         set xs [lsort -real $xs]
         rect metal1 [expr {[lindex $xs 0] - 0.8}] [expr {$ty - $track_width / 2.0}] \
@@ -546,27 +636,23 @@ dict for {channel nets} $track_y {
     }
 }
 
-# Trunks
-set trunk_span [dict create]
-dict for {channel nets} $track_y {
-    dict for {net ty} $nets {
-        if {[dict exists $trunk_x $net]} {dict lappend trunk_span $net $ty}
-    }
-}
-
-# Outer guard ring, tied to vssa at the foot of its trunk
+# Outer guard ring, tied to vssa at the foot of each shield trunk
 set cell_x2 [expr {$extent_x + $ring_margin}]
 set cell_y2 [expr {$extent_y + $ring_margin - 0.6}]
 box values [i 0.5]i [i 0.5]i [i $cell_x2]i [i $cell_y2]i
 sky130::guard_ring_draw psc psd
-dict lappend trunk_span vssa 0.5
-mcon [dict get $trunk_x vssa] 0.5
-via1 [dict get $trunk_x vssa] 0.5
-via2 [dict get $trunk_x vssa] 0.5
+foreach trunk $shield_trunks {
+    set xt [dict get $trunk_x $trunk]
+    dict lappend trunk_span $trunk 0.5
+    mcon $xt 0.5
+    via1 $xt 0.5
+    via via2 $xt 0.5
+}
 
-foreach net $trunks {
-    set ys [lsort -real [dict get $trunk_span $net]]
-    set xt [dict get $trunk_x $net]
+# Trunks
+foreach key $trunks {
+    set ys [lsort -real [dict get $trunk_span $key]]
+    set xt [dict get $trunk_x $key]
     rect metal3 [expr {$xt - $trunk_width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$xt + $trunk_width / 2.0}] [expr {[lindex $ys end] + 0.2}]
 }
@@ -576,9 +662,10 @@ set ports {vdda vssa inp inn o1p o1n o2p o2n p1 p1b p2 p2b hold holdb ibp ibn cm
 set index 0
 foreach net $ports {
     incr index
-    if {[dict exists $trunk_x $net]} {
-        set xt [dict get $trunk_x $net]
-        set ty [lindex [lsort -real [dict get $trunk_span $net]] end]
+    set key [expr {$net eq "vssa" ? [lindex $shield_trunks 0] : $net}]
+    if {[dict exists $trunk_x $key]} {
+        set xt [dict get $trunk_x $key]
+        set ty [lindex [lsort -real [dict get $trunk_span $key]] end]
         box values [i [expr {$xt - 0.1}]]i [i [expr {$ty - 0.1}]]i [i [expr {$xt + 0.1}]]i [i [expr {$ty + 0.1}]]i
         label $net c metal3
     } else {
