@@ -24,16 +24,16 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 57.2 (tt), 60.4 (ss_cold), 61.3 (ff_hot) deg, extracted | met |
+| pm_two_stage | 55 deg | 60.9 (tt), 61.4 (ss_cold), 61.4 (ff_hot) deg, extracted | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 77.7 deg or more at the three corners, extracted | met |
 | gain_two_stage | 65 dB | 110.0 dB (ss_cold), extracted | met |
 | settle_int1, steady state, 1.024 MHz | 0.05 % | 0.032 % (ss_cold), 0.0036 % (tt), extracted | met |
 | function_mismatch, 8 samples at tt | 1 % FS | 0.56 % FS worst (4.5 mV), extracted | met |
 | offset_sigma (stretch) | 2 mV | about 2.2 mV over the samples run | missed |
-| wakeup | 40 us | met on the schematic (39.1 us worst, ff_hot); on the extracted amplifier the common modes move with the signal and no settled band is shown at any corner (CI run of 066df56) | pending |
+| wakeup | 40 us | 35.2 (tt), 27.3 (ss_cold), 39.1 (ff_hot) us, extracted, after the routing was shielded (doc/notes/layout-coupling.md) | met |
 | ac_operating_point, loop_operating_point | 5 mV | 783 mV at ss_cold and 1.024 MHz on the extracted amplifier | pending |
 
-The drawn cell is 155.8 um by 230.2 um (35,828 um2, `signoff run signoff/amp.toml`).
+The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
 ![amplifier layout](doc/amp_layout.png)
 
