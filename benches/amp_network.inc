@@ -4,6 +4,9 @@
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
+* the KLU solver factors the same equations in about half the time
+.options klu
+
 .param fast=0 phase_one=1 c_o2_extra=0 vin=0 stretch=0
 .param fs={fast > 0.5 ? 1.024e6 : 256e3} period={1/fs} edge=2n t_pd=2u
 * reset lasts as long as the wake-up sequence holds it at each speed
