@@ -34,6 +34,8 @@ foreach setting 0 1
     foreach tie rfap rfan rfbp rfbn rtap rtan rc1p rc1n rtc1 rc2p rc2n rtc2 rtx2p rtx2n rtx1p rtx1n rtrp rtrn rtbp rtbn rtmq rtsq rtq rtibp rtibn
       alter $tie = 1e18
     end
+    * the fallback's default length for the power-down start, as before
+    optran 1 1 1 100n 10u 0
     tran 10n $&t_stop
 
     * transient values just before the phase under test ends
@@ -59,6 +61,7 @@ foreach setting 0 1
     let v_q = v(xcmp.q)[last]
     let v_ibp = v(ibp)[last]
     let v_ibn = v(ibn)[last]
+    let v_clk = v(clk_run)[last]
     let tail_vsd = v(vdda)[last] - v(xamp.tail)[last]
     meas tran sum_min_p min v(ampinp) from=$&t_rst to=$&t_stop
     meas tran sum_min_n min v(ampinn) from=$&t_rst to=$&t_stop
@@ -127,6 +130,17 @@ foreach setting 0 1
       alterparam ns_$name = $&guess
     end
     reset
+
+    * Every operating point here fails gmin stepping, and when source
+    * stepping fails as well ngspice falls back on a transient op. That reads
+    * each source's waveform at t=0, so the clock, reset and power-down
+    * sources are held at their levels in the phase under test. Its default
+    * 10 us is also far short of the ties' time constants (up to 20 ms at the
+    * summing nodes), so it runs for 1 s in steps of up to 100 us.
+    alter @vclk[pulse] = [ $&v_clk $&v_clk 0 1n 1n 1 2 ]
+    alter @vpd[pwl] = [ 0 0 1 0 ]
+    alter @vrst[pwl] = [ 0 0 1 0 ]
+    optran 1 1 1 100u 1 0
 
     * ties that reproduce the transient in the DC solution. They are 1 GOhm at
     * the summing nodes and 100 MOhm elsewhere, not 1 TOhm: off switches leak
