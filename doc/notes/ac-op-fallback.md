@@ -4,6 +4,8 @@ amp_ac at ss_cold on the extracted amplifier gave op_error_mv of 783 mV at 1.024
 
 Note that source stepping is marginal here. The same deck at the same corner converged on the schematic, and it also converged in the following AC analyses of the same run.
 
-Fix: after the transient, the measurement script holds clk, rst and pd at their levels in the phase under test (`alter @vclk[pulse]`, `alter @vpd[pwl]`, `alter @vrst[pwl]`) and lengthens the fallback to 1 s in steps of up to 100 us (`optran 1 1 1 100u 1 0`). In a scratch copy of the failing deck (extracted amplifier, ss_cold, fast=1, two-stage), the fallback then lands 7.8 mV from the transient, and the worst nodes are o2, x1 and rz with o2p and o2n together (+7.5 mV) and o1 at -1.1 mV. This is the o2 common-mode shortfall of notes/ac-operating-point.md, and no longer a wrong state. That copy took 132 s of one core.
+Fix: after the transient, the measurement script holds clk, rst and pd at their levels in the phase under test (`alter @vclk[pulse]`, `alter @vpd[pwl]`, `alter @vrst[pwl]`) and lengthens the fallback to 1 s in steps of up to 100 us (`optran 1 1 1 100u 1 0`). In a scratch copy of the failing deck (extracted amplifier, ss_cold, fast=1, two-stage), the fallback then lands 7.8 mV from the transient, and the worst nodes are o2, x1 and rz with o2p and o2n together (+7.5 mV) and o1 at -1.1 mV. This is the o2 common-mode shortfall of notes/ac-operating-point.md, and no longer a wrong state. That copy took 132 s of one core, and `signoff sim signoff/modulator.toml amp_ac --corner ss_cold` (extracted, build/signoff/cmfb_ac_fix2_ext) now gives 7.8 mV at 1.024 MHz and 2.3 mV at 256 kHz.
+
+The fallback's length is set back to ngspice's default before each transient. When the 1 s setting also applied to the power-down start of the next transient, the settled record came out different and the same row read 9.5 mV (amp_loop and amp_ac, ss_cold, extracted). So the record ends within about 2 mV of a state that depends on how the transient started, and figures near the 5 mV row carry that much doubt.
 
 To print every compared node, copy a run folder's run.sp and cells.spice, add `write` after the transient and after `op`, and run ngspice with SPICE_USERINIT_DIR pointing at the run's spice/ folder. Without signoff's .spiceinit (ngbehavior=hsa) the multi-finger devices get the wrong width and the figures change.
