@@ -1,10 +1,10 @@
-comparator: decision time and bit changes outside the decision window, DAC select as load
+comparator: decision time, bit changes outside the decision window and glitches at the clk edge, DAC select as load
 .param vdd=1.8 vddd=1.8
 .param fs=256k period={1/fs} edge=2n t_pd=1u reset_periods=2
 .param t_rst={t_pd+reset_periods*period+period/4}
 .param t_first={t_pd+(reset_periods+1.5)*period}
 .param decisions=30 t_stop={t_first+(decisions-0.25)*period}
-.csparam period={period} t_first={t_first} t_rst={t_rst} vddd={vddd}
+.csparam period={period} t_first={t_first} t_rst={t_rst} vddd={vddd} decisions={decisions}
 
 .include $ROOT/spice/integrator1.spice
 
@@ -110,6 +110,7 @@ set num_threads=1
 * precharge. The second is tight enough for 100 uV decisions.
 set late = 0
 set changes = 0
+set glitches = 0
 set pass = 0
 repeat 2
   if $pass = 1
@@ -129,6 +130,31 @@ repeat 2
   let late_now = mean(change * (phase gt window)) * (n - 1)
   let changes_now = mean(change) * (n - 1)
   echo "pass $pass: $&changes_now changes of bit, $&late_now outside the decision window"
+
+  * Around every rising clk edge, from 2 ns ahead of it to the end of the
+  * decision window, bit may change once, after cclk rises, and only when the
+  * decision differs from the held bit. Anything else is a glitch: a change
+  * before cclk, or a pair of changes after it.
+  let clk_hi = v(clk) gt half
+  let clk_rise = (clk_hi[1,n-1] - clk_hi[0,n-2]) gt 0.5
+  let cclk_up = (v(cclk) gt half)
+  let cclk_rise = (cclk_up[1,n-1] - cclk_up[0,n-2]) gt 0.5
+  let glitches_now = 0
+  set k = 0
+  repeat $&decisions
+    let near = (t1 gt t_first + ($k - 0.25) * period) * (t1 lt t_first + ($k + 0.25) * period)
+    let t_edge = vecmin(t1 * clk_rise * near + 1 * (1 - clk_rise * near))
+    let t_close = t_edge + window * period
+    let t_cclk = vecmin(t1 * cclk_rise * near + 1 * (1 - cclk_rise * near))
+    let early = mean(change * (t1 ge t_edge - 2n) * (t1 lt t_cclk)) * (n - 1)
+    let after = mean(change * (t1 ge t_cclk) * (t1 le t_close)) * (n - 1)
+    let glitches_now = glitches_now + early + after - (after - 2 * floor(after / 2))
+    let next = $k + 1
+    set k = "$&next"
+  end
+  echo "pass $pass: $&glitches_now glitches of bit at the rising clk edges"
+  let value = $glitches + glitches_now
+  set glitches = "$&value"
   let value = $late + late_now
   set late = "$&value"
   let value = $changes + changes_now
@@ -209,6 +235,7 @@ echo "decision_100uv_ns = $worst_100uv"
 echo "wrong_decisions = $wrong"
 echo "bit_changes = $changes"
 echo "late_changes = $late"
+echo "edge_glitches = $glitches"
 echo "window_min_ns = $&window_min_ns"
 .endc
 .end
