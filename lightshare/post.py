@@ -82,7 +82,8 @@ class Record:
         return bits
 
     def check_bit_changes(self):
-        """Fail on a change of bit outside the decision window of its period.
+        """Fail on a change of bit outside the decision window of its period,
+        or on more than one change in a window.
 
         Changes are checked from the rising clk edge before the first valid
         sample, so a late first decision counts too.
@@ -107,6 +108,16 @@ class Record:
                 f"{self.path}: {when.size} change(s) of bit outside the decision window "
                 f"(first at t = {when[0]:.6g} s, {phase[0]:.3f} of a period after the "
                 f"rising clk edge, window {DECISION_WINDOW})"
+            )
+
+        # One decision a period: a drop at the edge that comes back with the
+        # decision is a glitch on bit, which a register at the edge can take
+        edge, count = np.unique(last_rise, return_counts=True)
+        if (count > 1).any():
+            raise ValueError(
+                f"{self.path}: bit changed {count.max()} times in the decision window of "
+                f"{int((count > 1).sum())} period(s) (first at the rising clk edge at "
+                f"t = {edge[count > 1][0]:.6g} s)"
             )
 
     def input_fs(self):

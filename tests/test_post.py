@@ -161,6 +161,45 @@ def test_late_changes_before_the_valid_samples_are_not_judged(tmp_path, capsys):
     assert code == 0, err
 
 
+def add_bit_pulse(path, cycle, start, width):
+    """Invert bit from start to start + width after the rising clk edge of a cycle."""
+    lines = Path(path).read_text().splitlines()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    bit = lines[0].split().index("v(bit)")
+    rise = cycle * PERIOD + EDGE
+    times = np.array([start, start + 0.1e-9, start + width, start + width + 0.1e-9]) + rise
+    rows = np.column_stack([times] + [np.interp(times, data[:, 0], data[:, i]) for i in range(1, data.shape[1])])
+    data = np.vstack([data, rows])
+    data = data[np.argsort(data[:, 0], kind="stable")]
+    inside = (data[:, 0] >= times[1]) & (data[:, 0] <= times[2])
+    data[inside, bit] = VDD - data[inside, bit]
+    body = [" ".join(f"{value: .8e}" for value in row) + " " for row in data]
+    Path(path).write_text("\n".join(lines[:1] + body) + "\n")
+    return path
+
+
+# bit holds in cycles 52, 120 and 205 (reset_cycles is 3, PATTERN has four bits)
+@pytest.mark.parametrize("cycles, periods", [((52,), 1), ((52, 205), 2)])
+def test_pulse_on_bit_in_the_decision_window_fails(tmp_path, capsys, cycles, periods):
+    # bit flips 11.5 ns after the edge and comes back 2 ns later, long before the window closes
+    path = dc_record(tmp_path, 0.4)
+    for cycle in cycles:
+        add_bit_pulse(path, cycle, 11.5e-9, 2e-9)
+    check_fails(capsys, f"bit changed 2 times in the decision window of {periods} period(s)", "dc", path)
+
+
+def test_drop_at_the_edge_that_returns_with_the_decision_fails(tmp_path, capsys):
+    # the first change lies within EDGE_LEAD ahead of the edge, so both belong to its window
+    path = add_bit_pulse(dc_record(tmp_path, 0.4), 120, -0.8e-9, 15e-9)
+    check_fails(capsys, "bit changed 2 times in the decision window of 1 period(s)", "dc", path)
+
+
+def test_pulse_on_bit_inside_reset_is_not_judged(tmp_path, capsys):
+    path = add_bit_pulse(dc_record(tmp_path, 0.4), 1, 11.5e-9, 2e-9)
+    code, _, err = run(capsys, "dc", path)
+    assert code == 0, err
+
+
 @pytest.mark.parametrize("volts, offset_mv", [(0.39, 10.0), (0.41, -10.0)])
 def test_offset_prefix_is_signed(tmp_path, capsys, volts, offset_mv):
     code, values, _ = run(capsys, "dc", "--prefix", "offset", dc_record(tmp_path, volts))

@@ -191,6 +191,13 @@ C {devices/lab_pin.sym} 1200 990 0 0 {name=l170 lab=vssd}
 C {devices/capa.sym} 1400 960 0 0 {name=Cwbitb m=1 value=5f}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l171 lab=bitb}
 C {devices/lab_pin.sym} 1400 990 0 0 {name=l172 lab=vssd}
+T {11 fF MIM on q and qb. The idle latch flipped with no input moving, inside one 0.7 ns solver step at the end of the p1 edge, and the decision set it back 2 ns later. More charge on the latch nodes holds them through such a step} 1600 880 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 960 0 0 {name=CMq model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 930 0 0 {name=l408 lab=q}
+C {devices/lab_pin.sym} 1600 990 0 0 {name=l409 lab=vssd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=CMqb model=cap_mim_m3_1 W=2.24 L=2.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 930 0 0 {name=l410 lab=qb}
+C {devices/lab_pin.sym} 1800 990 0 0 {name=l411 lab=vssd}
 T {pre reaches the pull-downs through two inverters, so at the end of phase 1 the tail is off before xa and xb are pulled down and the losing side cannot regenerate the other way} 30 1140 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNpd1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l200 lab=pren}
