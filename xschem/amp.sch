@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibn}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=vssa}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=vssa}
 T {unit for the PMOS cascode bias} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPP L=4 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPP L=4 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=vbpc}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=vbpc}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 lab=vdda}
-T {weak diode sets vbpc} 1540 -60 0 0 0.2 0.2 {}
+T {diode sets vbpc, wide enough that MNP stays saturated at the doubled current} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP1R L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l26 lab=ibp}
