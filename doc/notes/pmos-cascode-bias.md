@@ -43,9 +43,13 @@ The tightest margins are now M6 at ss_cold and 256 kHz (0.12 V, 0.27 V before) a
 | amp_ac, ff_hot | gain_two_stage, pm at 256 kHz | 106.75 dB, 61.0 deg | 106.56 dB, 60.8 deg | extracted |
 | amp_ac, ff_hot | op_error at 256 kHz / 1.024 MHz | 1.1 / 84.8 mV | 1.1 / 5.0 mV | extracted |
 | amp_ac, ff_hot | tail_vsd_v, sum_min_v | 0.843, 0.279 V | 0.843, 0.280 V | extracted |
+| amp_loop, ss_cold | pm two-stage / one-stage / cm first / cm second | 61.3 / 84.6 / 82.1 / 99.0 deg | 61.0 / 84.5 / 82.1 / 99.0 deg | extracted |
+| amp_loop, ss_cold | op_error, worst | 10.7 mV | 10.7 mV | extracted |
+| amp_loop, ff_hot | pm two-stage / one-stage / cm first / cm second | not run | 60.8 / 83.9 / 83.5 / 95.3 deg | extracted |
+| amp_loop, ff_hot | op_error, worst | not run | 5.0 mV | extracted |
 | amp_ac, ss_cold | gain_two_stage, pm at 256 kHz | 109.93 dB, 68.1 deg | 109.70 dB, 66.5 deg | schematic |
 | amp_ac, tt | gain_two_stage, pm at 256 kHz | 109.28 dB, 67.3 deg | 109.07 dB, 67.0 deg | schematic |
 
-The amp_alone row gives SIGNOFF PASS with DRC and LVS. The W=0.5 extracted amp_alone figures are those of notes/layout-coupling.md, and every other figure comes from `signoff sim signoff/modulator.toml amp_ac` at the corner shown (run folders build/signoff/base_ac_* and mpp_ac_* for extracted, base_ac_sch_* and mpp_ac_sch_* for schematic).
+The amp_alone row gives SIGNOFF PASS with DRC and LVS. The W=0.5 extracted amp_alone figures are those of notes/layout-coupling.md, and every other figure comes from `signoff sim signoff/modulator.toml amp_ac` or `amp_loop` at the corner shown (run folders build/signoff/base_ac_*, base_loop_*, mpp_ac_* and mpp_loop_* for extracted, base_ac_sch_* and mpp_ac_sch_* for schematic).
 
 At ff_hot the DC solution of amp_ac is not reliable with either diode. The 84.8 mV at 1.024 MHz with the old diode, and on the schematic 14.2 mV at 1.024 MHz with the old diode and 82.8 mV at 256 kHz with the new one, appear to be wrong states, reached by dynamic gmin stepping, and the gain of the same pass then reads -44 to -55 dB. The new diode's 5.0 mV on the extracted amplifier should therefore not be read as a fix of that state. The 1.024 MHz op errors at ss_cold and tt are the o2 common-mode tail of notes/o2-cm-tail.md.
