@@ -36,6 +36,7 @@ foreach setting 0 1
     end
     * the fallback's default length for the power-down start, as before
     optran 1 1 1 100n 10u 0
+    option gminsteps=1
     tran 10n $&t_stop
 
     * transient values just before the phase under test ends
@@ -203,6 +204,28 @@ foreach setting 0 1
     let op_error = max(op_error, abs(v(x2p) - {$tran_plot}.v_x2p))
     let op_error = max(op_error, abs(v(xint1.x1p) - {$tran_plot}.v_x1p))
     let op_error_mv = op_error*1000
+
+    * Dynamic gmin stepping can end in another DC state of the tied network
+    * (80 mV off, with the amplifier's gain gone, amp_ac at ff_hot and
+    * 256 kHz). The operating point and the AC analyses of this setting then
+    * skip gmin stepping and start with source stepping, which found the
+    * transient's state there (1.1 mV). The op figure printed is the retry's.
+    if op_error_mv > 30
+      echo "op_retry_{$config}_{$setting}_mv = $&op_error_mv"
+      option gminsteps=0
+      op
+      let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
+      let op_error = max(op_error, abs(v(ainn) - {$tran_plot}.v_ainn))
+      let op_error = max(op_error, abs(v(o1p) - {$tran_plot}.v_o1p))
+      let op_error = max(op_error, abs(v(o1n) - {$tran_plot}.v_o1n))
+      let op_error = max(op_error, abs(v(o2p) - {$tran_plot}.v_o2p))
+      let op_error = max(op_error, abs(v(o2n) - {$tran_plot}.v_o2n))
+      let op_error = max(op_error, abs(v(cm1s) - {$tran_plot}.v_cm1))
+      let op_error = max(op_error, abs(v(cm2s) - {$tran_plot}.v_cm2))
+      let op_error = max(op_error, abs(v(x2p) - {$tran_plot}.v_x2p))
+      let op_error = max(op_error, abs(v(xint1.x1p) - {$tran_plot}.v_x1p))
+      let op_error_mv = op_error*1000
+    end
     echo "op_error_{$config}_{$setting}_mv = $&op_error_mv"
     if op_error_mv > $op_worst
       set op_worst = "$&op_error_mv"

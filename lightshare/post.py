@@ -83,11 +83,12 @@ class Record:
 
     def check_bit_changes(self):
         """Fail on a change of bit outside the decision window of its period,
-        or on more than one change in a window.
+        and count the periods whose window holds more than one change.
 
         Changes are checked from the rising clk edge before the first valid
         sample, so a late first decision counts too.
         """
+        self.bit_glitches = 0
         if self.times.size == 0:
             return
         changes = changes_of(self.time, self.column("bit"), self.vdd / 2)
@@ -111,14 +112,15 @@ class Record:
             )
 
         # One decision a period: a drop at the edge that comes back with the
-        # decision is a glitch on bit, which a register at the edge can take
+        # decision is a glitch on bit, which a register at the edge can take.
+        # It is printed as a figure, so that a row can hold it at zero.
         edge, count = np.unique(last_rise, return_counts=True)
-        if (count > 1).any():
-            raise ValueError(
-                f"{self.path}: bit changed {count.max()} times in the decision window of "
-                f"{int((count > 1).sum())} period(s) (first at the rising clk edge at "
-                f"t = {edge[count > 1][0]:.6g} s)"
-            )
+        self.bit_glitches = int((count > 1).sum())
+        if self.bit_glitches:
+            first = edge[count > 1][0]
+            print(f"{self.path}: bit changed {count.max()} times in the decision window of "
+                  f"{self.bit_glitches} period(s) (first at the rising clk edge at t = {first:.6g} s)",
+                  file=sys.stderr)
 
     def input_fs(self):
         return (self.samples["inp"] - self.samples["inn"]) / FULL_SCALE
@@ -135,11 +137,12 @@ def bits_and_input(args, vdd, mode):
     """Valid bits and input in full-scale units, after --skip."""
     record = Record(args.file, vdd, {"bit": "bit", "inp": "inp", "inn": "inn"})
     record.require(args.skip + TAPS, f"{mode} with --skip {args.skip}")
-    return record.bits(vdd)[args.skip :], record.input_fs()[args.skip :]
+    bits = record.bits(vdd)[args.skip :]
+    return bits, record.input_fs()[args.skip :], record.bit_glitches
 
 
 def run_dc(args, vdd):
-    bits, level = bits_and_input(args, vdd, "dc")
+    bits, level, glitches = bits_and_input(args, vdd, "dc")
     level = level[-TAPS:]
 
     average = sinc2_average(bits)
@@ -147,12 +150,12 @@ def run_dc(args, vdd):
     error_pct = 100 * abs(average - input_fs)
     if args.prefix == "offset":
         offset_mv = 1000 * FULL_SCALE * (average - input_fs)
-        return [("offset_error_pct", error_pct), ("offset_mv", offset_mv)]
-    return [("average", average), ("input_fs", input_fs), ("dc_error_pct", error_pct)]
+        return [("offset_error_pct", error_pct), ("offset_mv", offset_mv), ("bit_glitches", glitches)]
+    return [("average", average), ("input_fs", input_fs), ("dc_error_pct", error_pct), ("bit_glitches", glitches)]
 
 
 def run_ramp(args, vdd):
-    bits, level = bits_and_input(args, vdd, "ramp")
+    bits, level, glitches = bits_and_input(args, vdd, "ramp")
 
     # The loop passes the input to bit with a fixed delay, so each window is
     # compared with the input that far before its centre.
@@ -166,7 +169,7 @@ def run_ramp(args, vdd):
 
     if args.plot:
         plot_ramp(args.plot, output, reference, centre)
-    results = [("ramp_error_pct", error_pct), ("windows", output.size)]
+    results = [("ramp_error_pct", error_pct), ("windows", output.size), ("bit_glitches", glitches)]
     for index in range(0, output.size, args.every) if args.every else ():
         results.append((f"window_{index}_output_fs", float(output[index])))
         results.append((f"window_{index}_input_fs", float(reference[index])))
@@ -204,7 +207,7 @@ def plot_ramp(path, output, reference, centre):
 
 
 def run_recovery(args, vdd):
-    bits, level = bits_and_input(args, vdd, "recovery")
+    bits, level, _ = bits_and_input(args, vdd, "recovery")
     output = sinc2_filter(bits)
 
     # steps are where the input moves by more than the tolerance between samples

@@ -111,7 +111,7 @@ def dc_record(tmp_path, volts, valid=300, flip=False, **options):
 def test_dc_known_average(tmp_path, capsys):
     code, values, err = run(capsys, "dc", dc_record(tmp_path, 0.404))
     assert code == 0, err
-    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5}, rel=1e-6)
+    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5, "bit_glitches": 0}, rel=1e-6)
 
 
 def test_dc_input_is_the_mean_over_the_last_window(tmp_path, capsys):
@@ -180,31 +180,37 @@ def add_bit_pulse(path, cycle, start, width):
 
 # bit holds in cycles 52, 120 and 205 (reset_cycles is 3, PATTERN has four bits)
 @pytest.mark.parametrize("cycles, periods", [((52,), 1), ((52, 205), 2)])
-def test_pulse_on_bit_in_the_decision_window_fails(tmp_path, capsys, cycles, periods):
+def test_pulse_on_bit_in_the_decision_window_is_counted(tmp_path, capsys, cycles, periods):
     # bit flips 11.5 ns after the edge and comes back 2 ns later, long before the window closes
     path = dc_record(tmp_path, 0.4)
     for cycle in cycles:
         add_bit_pulse(path, cycle, 11.5e-9, 2e-9)
-    check_fails(capsys, f"bit changed 2 times in the decision window of {periods} period(s)", "dc", path)
+    code, values, err = run(capsys, "dc", path)
+    assert code == 0, err
+    assert values["bit_glitches"] == periods
+    assert f"bit changed 2 times in the decision window of {periods} period(s)" in err
 
 
-def test_drop_at_the_edge_that_returns_with_the_decision_fails(tmp_path, capsys):
+def test_drop_at_the_edge_that_returns_with_the_decision_is_counted(tmp_path, capsys):
     # the first change lies within EDGE_LEAD ahead of the edge, so both belong to its window
     path = add_bit_pulse(dc_record(tmp_path, 0.4), 120, -0.8e-9, 15e-9)
-    check_fails(capsys, "bit changed 2 times in the decision window of 1 period(s)", "dc", path)
+    code, values, err = run(capsys, "dc", path)
+    assert code == 0, err
+    assert values["bit_glitches"] == 1
 
 
 def test_pulse_on_bit_inside_reset_is_not_judged(tmp_path, capsys):
     path = add_bit_pulse(dc_record(tmp_path, 0.4), 1, 11.5e-9, 2e-9)
-    code, _, err = run(capsys, "dc", path)
+    code, values, err = run(capsys, "dc", path)
     assert code == 0, err
+    assert values["bit_glitches"] == 0
 
 
 @pytest.mark.parametrize("volts, offset_mv", [(0.39, 10.0), (0.41, -10.0)])
 def test_offset_prefix_is_signed(tmp_path, capsys, volts, offset_mv):
     code, values, _ = run(capsys, "dc", "--prefix", "offset", dc_record(tmp_path, volts))
     assert code == 0
-    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv}, rel=1e-6)
+    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv, "bit_glitches": 0}, rel=1e-6)
 
 
 def test_dc_skip_and_count(tmp_path, capsys):
@@ -273,7 +279,7 @@ def test_command_line_exit_codes(tmp_path):
         cwd=ROOT, capture_output=True, text=True, env=environment,
     )
     assert good.returncode == 0, good.stderr
-    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5"]
+    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5", "bit_glitches = 0"]
 
     bad = subprocess.run(
         [sys.executable, "-m", "lightshare.post", "dc", CASES / "garbled.txt"],
@@ -310,7 +316,7 @@ FULL_SCALE = 0.8
 def test_ramp_reports_worst_window(tmp_path, capsys, deviations):
     code, values, err = run(capsys, "ramp", flat_ramp_record(tmp_path, deviations))
     assert code == 0, err
-    assert values == pytest.approx({"ramp_error_pct": 2.0, "windows": 46}, rel=1e-5)
+    assert values == pytest.approx({"ramp_error_pct": 2.0, "windows": 46, "bit_glitches": 0}, rel=1e-5)
 
 
 def ideal_modulator(levels):
