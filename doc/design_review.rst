@@ -143,3 +143,57 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
      - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records two more kinds of change at a clk edge showed up. Those at single instants common to unrelated records went away with Gear integration. One kind remains in some periods on the extracted amplifier: bit drops within the simulator's step across the rising clk edge and returns with the decision about 15 ns later, while Cs1 is still off the DAC node. It is counted as the edge's own change; its cause in the comparator's window logic is not found yet.
    * - D8
      - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. The run with tenfold tighter tolerances and the run with the fixed comparator did not finish.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell, the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners, from the run of this version with the shielded amplifier routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 30 30
+
+   * - row
+     - limit
+     - worst over the crossings
+     - status
+   * - pm_two_stage
+     - 55 deg or more
+     - 59.2 deg (ss_rc_low_cold)
+     - met
+   * - pm_one_stage, pm_cm_first, pm_cm_second
+     - 55 deg or more
+     - 77.8 deg (pm_cm_second, ss_rc_low_cold)
+     - met
+   * - bias_startup
+     - 40 us or less
+     - 1.10 us (ss_hot)
+     - met
+   * - pd_current
+     - 1 uA or less
+     - 0.0046 uA (ff_rc_high_hot)
+     - met
+   * - loop_switch_ron
+     - 1.4 kOhm or less
+     - 1.07 kOhm (ss_rc_low_cold)
+     - met
+   * - nonoverlap_gap, nonoverlap_gap_max
+     - 5 to 20 ns
+     - 8.5 ns (ff_rc_high_hot) to 13.5 ns (ss_hot)
+     - met
+   * - phase_order, comparator_sign, comparator_late_bit
+     - 0
+     - 0 at every crossing
+     - met
+   * - decision_time
+     - 5 ns or less
+     - 3.69 ns at 100 uV (ss_rc_low_cold)
+     - met
+   * - decision_window
+     - 5 ns or more
+     - 5.84 ns (ff_rc_high_hot)
+     - met
+   * - loop_operating_point
+     - 5 mV or less
+     - CROSSINGS_OP
+     - missed, pending

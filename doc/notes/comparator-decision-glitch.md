@@ -2,7 +2,7 @@
 
 The comparator holds each decision in a NAND set-reset latch (q, qb), and bit follows qb through an inverter. Between decisions set and clr are held low by winb, so the latch inputs sb and rb sit at the rail and nothing drives q or qb. The StrongARM stays in reset until cclk rises with p1d, about 12.6 ns after the rising clk edge at tt, and bit may change once after that.
 
-The post scripts now also fail a record in which bit changes more than once in one period's decision window. Offset mismatch sample 3 at tt (`signoff sim signoff/modulator.toml offset --corner tt --samples 3`, amplifier extracted, every other block from its schematic) failed that check. In 7 of its 300 periods bit changed at 11.4 to 11.5 ns after the rising clk crossing and changed back at 13.2 to 13.5 ns, a 2 ns pulse that moved both DAC nodes. One further period had a single change at 11.54 ns, in the direction the decision took. All eight lie before cclk rises.
+The post scripts now also count the periods in which bit changes more than once in one decision window (figure bit_glitches, held at zero for the offset samples by the row bit_one_change). Offset mismatch sample 3 at tt (`signoff sim signoff/modulator.toml offset --corner tt --samples 3`, amplifier extracted, every other block from its schematic) had such periods. In 7 of its 300 periods bit changed at 11.4 to 11.5 ns after the rising clk crossing and changed back at 13.2 to 13.5 ns, a 2 ns pulse that moved both DAC nodes. One further period had a single change at 11.54 ns, in the direction the decision took. All eight lie before cclk rises.
 
 ## Cause
 
@@ -22,7 +22,7 @@ The breakpoint changes only the time steps, so the flip belongs to the integrati
 
 q and qb each get an 11 fF MIM capacitor (cap_mim_m3_1, 2.24 um square) to vssd. The latch nodes had only their gates, junctions and 1 fF of wire. With about 11 fF more on each node, a long time step has to move more charge to carry the held state across. The capacitors slow the decision at 100 uV by 0.16 ns at ff_hot to 0.41 ns at ss_cold, which leaves 0.9 ns under the 5 ns of decision_time.
 
-Any change to the deck moves every time step, so a single record that passes cannot show that the capacitors prevent the flip. The check in the post scripts stays, and it catches a pair of changes in one window wherever it appears.
+Any change to the deck moves every time step, so a single record that passes cannot show that the capacitors prevent the flip. The count in the post scripts stays, and it shows a pair of changes in one window wherever it appears.
 
 ## Runs
 
@@ -36,7 +36,7 @@ Comparator bench (schematic), after the change:
 
 Before the change the same bench gave 3.69, 2.31 and 1.79 ns at 100 uV (notes/comparator-edge-glitch.md).
 
-Whole-modulator records after the change, amplifier extracted, other blocks from their schematics, 300 periods. Every one passed the post scripts with the pair check.
+Whole-modulator records after the change, amplifier extracted, other blocks from their schematics, 300 periods. None had a period with two changes.
 
 | run | corner | post figures | windows with two changes | earliest change after the clk edge |
 |---|---|---|---|---|
