@@ -48,3 +48,5 @@ Whole-modulator records after the change, amplifier extracted, other blocks from
 | mod_dc | ff_hot | average 0.37524, input_fs 0.375, dc_error_pct 0.0244 | 0 | 11.45 ns |
 
 The offset rows read function_mismatch 0.61 % FS, offset_sigma 1.80 mV over the three samples and reset_alternation 0. Before the change sample 3 had eight changes of bit ahead of cclk. After it no record at tt has a change earlier than 13.16 ns, so no flip ahead of cclk is hidden in a single change either. At ff_hot cclk rises about 10.9 ns after the edge. A copy of the ff_hot deck cut to end at 390.70 us shows the change at 11.57 ns after cclk (10.82 ns) and clr (11.15 ns), so it is a decision.
+
+With the latch capacitors in and the amplifier's MPP not yet widened, offset samples 4 and 8 at tt (`signoff sim signoff/modulator.toml offset --corner tt --samples 8`, build/signoff/pre_offset) each had one period with two changes, both at the rising clk edge at 488.329 us: bit rose inside the 0.7 ns step in which clk went from 0 to 0.63 V and fell back with the decision 13.3 ns later. notes/trap-ringing-latch.md met a change at the same instant in two unrelated records, so the flip keeps following that edge of the time grid. After MPP was widened, the same command (build/signoff/pre_offset2) gave bit_glitches 0 in the nominal record and in all eight samples. The row bit_one_change holds that count at zero, and the flip has not been removed at its cause.
