@@ -192,6 +192,10 @@ foreach setting 0 1
     alter vtq dc = v_q
     alter vtibp dc = v_ibp
     alter vtibn dc = v_ibn
+    * Dynamic gmin stepping can end in another DC state of the tied network,
+    * with the amplifier's gain gone (notes/ac-op-gmin-state.md), so the
+    * operating point and the AC analyses start with source stepping
+    option gminsteps=0
     op
     let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
     let op_error = max(op_error, abs(v(ainn) - {$tran_plot}.v_ainn))
@@ -205,14 +209,11 @@ foreach setting 0 1
     let op_error = max(op_error, abs(v(xint1.x1p) - {$tran_plot}.v_x1p))
     let op_error_mv = op_error*1000
 
-    * Dynamic gmin stepping can end in another DC state of the tied network
-    * (80 mV off, with the amplifier's gain gone, amp_ac at ff_hot and
-    * 256 kHz). The operating point and the AC analyses of this setting then
-    * skip gmin stepping and start with source stepping, which found the
-    * transient's state there (1.1 mV). The op figure printed is the retry's.
+    * if source stepping lands far from the transient, gmin stepping is tried
+    * instead, and the op figure printed is the retry's
     if op_error_mv > 30
       echo "op_retry_{$config}_{$setting}_mv = $&op_error_mv"
-      option gminsteps=0
+      option gminsteps=1
       op
       let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
       let op_error = max(op_error, abs(v(ainn) - {$tran_plot}.v_ainn))

@@ -80,7 +80,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - D5
      - ``.tran 10n`` capped every step at 10 ns.
      - medium
-     - The modulator benches cap the step at 50 ns (``tmax``) and use Gear integration (notes/trap-ringing-latch.md).
+     - The modulator benches cap the step at 50 ns (``tmax``) and use the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver (notes/trap-ringing-latch.md).
      - mod_dc at tt with TMAX 10 and 50 ns; ``make cpu-cost`` measures a period by difference of 60 and 0 periods.
    * - D6
      - powerdown and the offset samples reached their operating point only through a fallback, and part of the figure could be the start's tail.
@@ -90,8 +90,8 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - D7
      - bit changed at the end of phase 1 at ff_hot.
      - high
-     - The SR latch accepts a resolved StrongARM only, in a window of 6 to 8 ns after cclk rises, and the precharge pull-downs follow the tail (notes/comparator-late-bit.md).
-     - Every post script that reads bit fails on a change more than a quarter period after the rising clk edge (or more than 2 ns ahead of it); comparator bench rows ``comparator_late_bit`` and ``comparator_sign``.
+     - The SR latch accepts a resolved StrongARM only, in a window of 6 to 8 ns after cclk rises, and the precharge pull-downs follow the tail (notes/comparator-late-bit.md). The latch nodes carry 11 fF each (notes/comparator-decision-glitch.md).
+     - Every post script that reads bit fails on a change more than a quarter period after the rising clk edge (or more than 2 ns ahead of it) and prints the periods with more than one change (``bit_glitches``, row ``bit_one_change`` over the offset samples); comparator bench rows ``comparator_late_bit``, ``comparator_sign`` and ``comparator_edge_glitch``.
    * - D8
      - An unshaped in-band floor at 1.024 MHz and ss_cold.
      - medium
@@ -128,7 +128,7 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - C1
      - At 1.024 MHz the two-stage margin is 90 to 92 degrees and the gain 91 dB or more at every corner, and the modulator at 1.024 MHz and ss_cold has 0.012% FS of DC error (``function_fast``). The case's concern did not show: the doubled currents raise gm2 with gm1, and the first stage keeps 0.56 V across its tail.
    * - D1
-     - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts), with the o2 common mode within 0.14 mV over the last eight samples (signoff sim runs of the wakeup bench). On the extracted amplifier with Gear integration at ff_hot the o2 common mode swings about 25 mV over a ten-period cycle of the 0.3 V input, so the band never holds and the row stays pending. The cause on the layout is not found yet; the extracted o2p and o2n carry 134 and 147 fF.
+     - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts). On the first extracted cell the o2 common mode swung about 25 mV with the 0.3 V input at ff_hot and no band held. The cause was the layout's alphabetical track order, which ran o1p beside o2n (42 fF), o1n beside ibp (15 fF) and cm1s beside cm2s (36 fF). With mirrored pairs and vssa shields (notes/layout-coupling.md) the extracted cell gives 35.2 us (tt), 27.3 us (ss_cold) and 39.1 us (ff_hot), with the o2 common mode within 0.6 mV over the last eight samples (signoff sim runs of the wakeup bench, Gear and then the damped trapezoidal rule, the same 39.06 us).
    * - D2
      - Steady-state settle on the extracted amplifier: 0.032% at ss_cold and 0.0036% at tt (signoff sim runs of this version), 0.0023% at ff_hot (extracted, earlier layout of the same schematic). On the schematic at ss_cold it was 0.045%.
    * - D3
@@ -136,11 +136,11 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - D4
      - hold fell 1.1 to 1.3 ns after the falling clk edge in all 8 steps at every corner, and the first decision came 12 to 18 ns after clk rose (hold_release, schematic).
    * - D5
-     - mod_dc at tt (schematic, trapezoidal): 149,575 time points and 0.037% FS at TMAX 10 ns, 59,522 points and 0.012% FS at 50 ns. Over the 40 sinc-squared windows of each record the DC error spreads by 0.024% and 0.022% (standard deviation), so the two settings differ by about one spread. With Gear integration the same record took about 1.6 times the points of the trapezoidal one. The ramp, settle and wake-up were not compared between the two settings.
+     - mod_dc at tt (schematic, trapezoidal): 149,575 time points and 0.037% FS at TMAX 10 ns, 59,522 points and 0.012% FS at 50 ns. Over the 40 sinc-squared windows of each record the DC error spreads by 0.024% and 0.022% (standard deviation), so the two settings differ by about one spread. On the extracted amplifier Gear took 2.66 s of CPU a period (``make cpu-cost``) with a quarter of its steps rejected. The modulator benches now use the trapezoidal rule damped with xmu 0.4 and the KLU solver: a 300-period mod_dc record at tt gave 0.0122% FS in 322 s against 0.0122% FS in 538 s with Gear and KLU (same deck, side by side), and ``make cpu-cost`` gives 1.42 s a period. The wake-up at ff_hot is 39.06 us with either rule. The ramp and settle figures of the CI run are in the README.
    * - D6
      - powerdown gave 0.00184, 0.00183 and 0.00184 uA at ss_cold and 0.00436 uA at ff_hot for records of 2, 8 and 32 periods (schematic), so the figure does not move with the record's length. The operating point converged by gmin and source stepping.
    * - D7
-     - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records two more kinds of change at a clk edge showed up. Those at single instants common to unrelated records went away with Gear integration. One kind remains in some periods on the extracted amplifier: bit drops within the simulator's step across the rising clk edge and returns with the decision about 15 ns later, while Cs1 is still off the DAC node. It is counted as the edge's own change; its cause in the comparator's window logic is not found yet.
+     - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records the idle SR latch flipped twice more, inside a single solver step at a clk edge, with no input of the latch moving, and the decision set it back 13 ns later (notes/comparator-edge-glitch.md, notes/comparator-decision-glitch.md). A solver change or extra capacitance removes it from a given record, so it belongs to the integration. The latch nodes now carry 11 fF each, the post scripts print the periods with two changes as ``bit_glitches``, and the row ``bit_one_change`` holds it at zero over the eight offset samples. With the capacitors in, an earlier build still had one such period in samples 4 and 8, at the same clk edge; the build of this version has none.
    * - D8
      - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. The run with tenfold tighter tolerances and the run with the fixed comparator did not finish.
 

@@ -4,4 +4,6 @@ After the rerouted amplifier, the wider MPP and the latch capacitors were in, am
 
 A first retry through the held-source pseudo-transient alone (gmin and source stepping both off) failed with "timestep too small".
 
-Fix: when the operating point lands more than 30 mV from the transient, benches/amp_measure.inc prints op_retry_CONFIG_SETTING_mv, turns gmin stepping off and solves again, so ngspice starts with source stepping. The AC analyses of that setting use the same options, and gmin stepping is turned back on before the next transient. In the same run folder set-up (build/signoff/pre_ac_ff3) the retry gave 1.1 mV and 106.6 dB at 256 kHz, and the 1.024 MHz setting, which needed no retry, gave 5.05 mV and 99.3 dB. The printed op_error is the retry's, and the retry's threshold is six times the 5 mV row, so a figure near the row is never retried.
+A retry with gmin stepping off after a solution more than 30 mV away gave 1.1 mV and 106.6 dB there (build/signoff/pre_ac_ff3), but amp_loop at the crossing ff_rc_high_hot then found a state with the gain gone (-62 dB) that was only 11 mV from the transient at the compared nodes, so the distance cannot tell the states apart.
+
+Fix: the operating point and the AC analyses of amp_ac and amp_loop start with source stepping (`option gminsteps=0` before `op`), which ramps the supplies into the tied network as the circuit powers up, with the held-source pseudo-transient behind it. Gmin stepping is turned back on before each transient, and is tried for the operating point only if source stepping lands more than 30 mV from the transient (op_retry_CONFIG_SETTING_mv is printed then). With this, amp_ac and amp_loop at tt, ss_cold and ff_hot on the extracted amplifier (signoff sim, build/signoff/pre_amp_*) and amp_loop at ff_rc_high_hot (sweeps/crossings.toml) all found the transient's state, no retry was needed, and every margin and gain row was met. The operating-point rows themselves still miss by the o2 common mode (notes/o2-cm-tail.md).
