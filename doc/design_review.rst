@@ -101,7 +101,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
 Results
 -------
 
-All figures are from the schematic netlists in the CI sign-off run (``signoff run signoff/modulator.toml``), worst corner, unless another run is named. None is from an extracted layout.
+The R and C results are from the schematic netlists in the first cut's CI sign-off run (``signoff run signoff/modulator.toml``), worst corner, unless another run is named, and the README gives this version's figures. The D results name their runs and say whether the amplifier was the schematic or the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - D1
      - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts). On the first extracted cell the o2 common mode swung about 25 mV with the 0.3 V input at ff_hot and no band held. The cause was the layout's alphabetical track order, which ran o1p beside o2n (42 fF), o1n beside ibp (15 fF) and cm1s beside cm2s (36 fF). With mirrored pairs and vssa shields (notes/layout-coupling.md) the extracted cell gives 35.2 us (tt), 27.3 us (ss_cold) and 39.1 us (ff_hot), with the o2 common mode within 0.6 mV over the last eight samples (signoff sim runs of the wakeup bench, Gear and then the damped trapezoidal rule, the same 39.06 us).
    * - D2
-     - Steady-state settle on the extracted amplifier: 0.032% at ss_cold and 0.0036% at tt (signoff sim runs of this version), 0.0023% at ff_hot (extracted, earlier layout of the same schematic). On the schematic at ss_cold it was 0.045%.
+     - Steady-state settle on the extracted amplifier, shielded routing, in the CI run named in the README: 0.0138% at ss_cold, 0.0106% at tt and 0.0087% at ff_hot. On the first extracted layout it was 0.032% at ss_cold, and on the schematic at ss_cold 0.045%.
    * - D3
      - Overlap 2.23 ns in all over 11 changes before, 0 after. The charge from refp per change, 0.999 pC before and 1.016 pC after, does not tell the drives apart (dac_charge, tt, schematic).
    * - D4
@@ -142,12 +142,14 @@ All figures are from the schematic netlists in the CI sign-off run (``signoff ru
    * - D7
      - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records the idle SR latch flipped twice more, inside a single solver step at a clk edge, with no input of the latch moving, and the decision set it back 13 ns later (notes/comparator-edge-glitch.md, notes/comparator-decision-glitch.md). A solver change or extra capacitance removes it from a given record, so it belongs to the integration. The latch nodes now carry 11 fF each, the post scripts print the periods with two changes as ``bit_glitches``, and the row ``bit_one_change`` holds it at zero over the eight offset samples. With the capacitors in, an earlier build still had one such period in samples 4 and 8, at the same clk edge; the build of this version has none.
    * - D8
-     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. The run with tenfold tighter tolerances and the run with the fixed comparator did not finish.
+     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. On the extracted amplifier with the shielded routing, the damped trapezoidal rule and the KLU solver, but before the latch capacitors and the wider MPP (``signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold``), it gave 67.2 dB and a floor of -61.9 dBc a bin. The noise from 5 to 16 kHz in the four 1,023-sample pieces was -65.9, -64.2, -67.0 and -58.2 dBFS, against -71.4, -76.9, -74.5 and -76.7 dBFS for the ideal loop on the record's own input. In 12 periods of that record bit dropped inside the solver step of the rising clk edge and came back with the decision 16 to 18 ns later, the latch flip of D7, so the floor still carries the integration's errors. The run with tenfold tighter tolerances (Gear, first layout) was stopped unfinished after 3 h 10 min of CPU. Whether any of the floor is the circuit is not known yet.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell, the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners, from the run of this version with the shielded amplifier routing.
+``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The amp_loop figures come from ``signoff sim sweeps/crossings.toml amp_loop`` runs made after the AC benches were set to start their operating point with source stepping, and the rest from one ``make crossings`` run.
+
+A first run of this version's amp_loop, still with gmin stepping first, found a DC state with the amplifier's gain gone at ff_rc_high_hot (no crossover, 11 mV from the transient), and an earlier run on the first layout one 588 mV away at ss_rc_low_cold. Both were the bench's DC solution, not the circuit (notes/ac-op-gmin-state.md).
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +161,11 @@ Crossings
      - status
    * - pm_two_stage
      - 55 deg or more
-     - 59.2 deg (ss_rc_low_cold)
+     - 60.6 deg (ss_rc_low_cold)
      - met
    * - pm_one_stage, pm_cm_first, pm_cm_second
      - 55 deg or more
-     - 77.8 deg (pm_cm_second, ss_rc_low_cold)
+     - 82.3 deg (pm_cm_first, ff_rc_high_hot)
      - met
    * - bias_startup
      - 40 us or less
@@ -179,21 +181,21 @@ Crossings
      - met
    * - nonoverlap_gap, nonoverlap_gap_max
      - 5 to 20 ns
-     - 8.5 ns (ff_rc_high_hot) to 13.5 ns (ss_hot)
+     - 8.49 ns (ff_rc_high_hot) to 13.6 ns (ss_hot)
      - met
-   * - phase_order, comparator_sign, comparator_late_bit
+   * - phase_order, comparator_sign, comparator_late_bit, comparator_edge_glitch
      - 0
      - 0 at every crossing
      - met
    * - decision_time
      - 5 ns or less
-     - 3.69 ns at 100 uV (ss_rc_low_cold)
+     - 3.97 ns at 100 uV (ss_rc_low_cold)
      - met
    * - decision_window
      - 5 ns or more
-     - 5.84 ns (ff_rc_high_hot)
+     - 5.85 ns (ff_rc_high_hot)
      - met
    * - loop_operating_point
      - 5 mV or less
-     - CROSSINGS_OP
-     - missed, pending
+     - 6.1 to 8.2 mV, worst at ff_rc_high_hot (the o2 common mode, notes/o2-cm-tail.md)
+     - missed, in signoff/pending

@@ -20,18 +20,25 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from `signoff sim` runs of single benches of this version at the corners named; the whole CI run of this version was started on a clean clone and its figures are not recorded here.
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named).
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 60.9 (tt), 61.4 (ss_cold), 61.4 (ff_hot) deg, extracted | met |
-| pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 77.7 deg or more at the three corners, extracted | met |
-| gain_two_stage | 65 dB | 110.0 dB (ss_cold), extracted | met |
-| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.032 % (ss_cold), 0.0036 % (tt), extracted | met |
-| function_mismatch, 8 samples at tt | 1 % FS | 0.56 % FS worst (4.5 mV), extracted | met |
-| offset_sigma (stretch) | 2 mV | about 2.2 mV over the samples run | missed |
-| wakeup | 40 us | 35.2 (tt), 27.3 (ss_cold), 39.1 (ff_hot) us, extracted, after the routing was shielded (doc/notes/layout-coupling.md) | met |
-| ac_operating_point, loop_operating_point | 5 mV | 783 mV at ss_cold and 1.024 MHz on the extracted amplifier | pending |
+| pm_two_stage | 55 deg | 60.9 deg (tt), 61.5 (ss_cold), 61.2 (ff_hot); amp alone 60.6 to 61.1 deg | met |
+| pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.1 deg or more | met |
+| gain_two_stage | 65 dB | 99.3 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
+| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0138 % (ss_cold), 0.0106 % (tt), 0.0087 % (ff_hot) | met |
+| wakeup | 40 us | 27.3 (ss_cold) to 39.1 us (ff_hot) | met |
+| function_typical (ramp, tt) | 0.5 % FS | 0.030 % FS | met |
+| function_corners (DC) | 0.5 % FS | 0.049 % FS (ss_cold) | met |
+| function_fast (1.024 MHz, ss_cold) | 0.5 % FS | 0.024 % FS | met |
+| function_mismatch, 8 samples at tt | 1 % FS | 0.60 % FS worst (4.8 mV, sample 2) | met |
+| offset_sigma (stretch) | 2 mV | 2.63 mV over the 8 samples | missed |
+| power (tt) | 150 uW | 79.9 uW | met |
+| pd_current | 1 uA | 0.0046 uA (ff_hot) | met |
+| decision_time (100 uV, ss_cold) | 5 ns | 4.10 ns | met |
+| bit_one_change, 8 samples at tt | 0 | 0 | met |
+| ac_operating_point, loop_operating_point | 5 mV | 8.4 mV and 10.7 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
 
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
@@ -57,19 +64,21 @@ The first command installs the Python packages and runs the main job: the whole 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: amp, bias, clkgen, comparator, tgate, tgate_lvt |
-| layout/ | the Magic script that draws the amp cell, and its plot script |
+| layout/ | the Magic script that draws the amp cell, its plot script and the coupling report of its extraction (`make coupling`) |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
 | benches/ | ngspice decks of every specification row, and their shared includes |
 | lightshare/ | sinc-squared decimation, SNDR and the post scripts of the benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load) |
+| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone) |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
 | doc/ | design review, notes on design failures, plots |
 
 ## CPU cost
 
-The modulator benches run with Gear integration and a 50 ns cap on the time step. `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread). It has not been run on this version, and the wall and CPU time of a whole CI run of this version are not recorded yet. The steady-state settle bench takes 10 to 17 minutes a corner, so the whole run is expected to be longer than the first cut's 22 minutes on 8 cores.
+The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread, extracted amplifier): 1.42 s, against 2.66 s with Gear integration and the default solver.
+
+The whole CI run of this version on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, another single-thread simulation running beside it) took 24 min 45 s of wall time and 10,410 s of CPU (10,359 s user, 51 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 87 minutes. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
 
 ## Not built yet
 
-The behavioural model, the wake-up sequencer and the datasheet are not built yet, and the crossings have not been run; signoff/pending lists them with the rows that wait for them.
+The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The crossings (`make crossings`) are recorded in doc/design_review.rst.
