@@ -20,7 +20,7 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named).
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 0311ec8, worst of tt, ss_cold and ff_hot unless a corner is named).
 
 | row | limit | result | status |
 |---|---|---|---|
@@ -77,7 +77,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread, extracted amplifier): 1.42 s, against 2.66 s with Gear integration and the default solver.
 
-The whole CI run of this version on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, another single-thread simulation running beside it) took 24 min 45 s of wall time and 10,410 s of CPU (10,359 s user, 51 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 87 minutes. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
+The whole CI run of this version (commit 0311ec8; the commits after it change only documents) on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, another single-thread simulation running beside it) took 24 min 45 s of wall time and 10,410 s of CPU (10,359 s user, 51 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 87 minutes. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
 
 ## Not built yet
 
