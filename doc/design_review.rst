@@ -142,7 +142,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - D7
      - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records the idle SR latch flipped twice more, inside a single solver step at a clk edge, with no input of the latch moving, and the decision set it back 13 ns later (notes/comparator-edge-glitch.md, notes/comparator-decision-glitch.md). A solver change or extra capacitance removes it from a given record, so it belongs to the integration. The latch nodes now carry 11 fF each, the post scripts print the periods with two changes as ``bit_glitches``, and the row ``bit_one_change`` holds it at zero over the eight offset samples. With the capacitors in, an earlier build still had one such period in samples 4 and 8, at the same clk edge; the build of this version has none.
    * - D8
-     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. On the extracted amplifier with the shielded routing, the damped trapezoidal rule and the KLU solver, but before the latch capacitors and the wider MPP (``signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold``), it gave 67.2 dB and a floor of -61.9 dBc a bin. The noise from 5 to 16 kHz in the four 1,023-sample pieces was -65.9, -64.2, -67.0 and -58.2 dBFS, against -71.4, -76.9, -74.5 and -76.7 dBFS for the ideal loop on the record's own input. In 12 periods of that record bit dropped inside the solver step of the rising clk edge and came back with the decision 16 to 18 ns later, the latch flip of D7, so the floor still carries the integration's errors. The run with tenfold tighter tolerances (Gear, first layout) was stopped unfinished after 3 h 10 min of CPU. Whether any of the floor is the circuit is not known yet.
+     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. On the extracted amplifier with the shielded routing, the damped trapezoidal rule and the KLU solver, but before the latch capacitors and the wider MPP (``signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold``), it gave 67.2 dB and a floor of -61.9 dBc a bin. The noise from 5 to 16 kHz in the four 1,023-sample pieces was -65.9, -64.2, -67.0 and -58.2 dBFS, against -71.4, -76.9, -74.5 and -76.7 dBFS for the ideal loop on the record's own input. In 12 periods of that record bit dropped inside the solver step of the rising clk edge and came back with the decision 16 to 18 ns later, the latch flip of D7, so the floor still carries the integration's errors. The run with tenfold tighter tolerances (Gear, first layout) was stopped unfinished after 3 h 10 min of CPU. With the latch capacitors and the wider MPP in (the same command with ``--at periods=2100``, read with ``--samples 2048 --pieces 2``), the record had no latch flip, and the 5 to 16 kHz noise of its two pieces was -64.2 and -65.1 dBFS against -70.0 and -74.4 dBFS for the ideal loop, so the excess is not only the flips. Whether any of the floor is the circuit is not known yet.
 
 Crossings
 ---------
