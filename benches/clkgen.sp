@@ -52,7 +52,7 @@ Xmod vdda 0 vddd 0 inp inn refp refn vcm clk fast pd rst bit modulator
 Cbit bit 0 20f
 
 .save v(clk) v(xmod.p1) v(xmod.p1b) v(xmod.p1d) v(xmod.p1db)
-+ v(xmod.p2) v(xmod.p2b) v(xmod.p2d) v(xmod.p2db)
++ v(xmod.p2) v(xmod.p2b) v(xmod.p2d) v(xmod.p2db) v(xmod.p1e) v(xmod.p1eb) v(xmod.cclk)
 .tran 1n {t_stop} 0 10n
 
 .control
@@ -111,6 +111,20 @@ repeat $&edges
     set gap_max = "$&value"
   end
 
+  * p1e opens with p1d at the end of phase 1, before p2d closes the
+  * shorting switch of Cs2's bottom plates; its late rise is read below
+  meas tran p1e_off_n when v(xmod.p1e)=$&th fall=$k
+  meas tran p1e_off_p when v(xmod.p1eb)=$&th rise=$k
+  meas tran p2d_on_n when v(xmod.p2d)=$&th rise=$k
+  meas tran p2d_on_p when v(xmod.p2db)=$&th fall=$k
+  let off = p1e_off_n + (p1e_off_p gt p1e_off_n) * (p1e_off_p - p1e_off_n)
+  let on = p2d_on_n + (p2d_on_p lt p2d_on_n) * (p2d_on_p - p2d_on_n)
+  let gap1e = (on - off) / 1n
+  echo "edge $k, xmod.p1e: gap after phase 1 $&gap1e ns"
+  let value = $gap_min
+  let value = value + (gap1e lt value) * (gap1e - value)
+  set gap_min = "$&value"
+
   * the delayed phases open after the plain ones, NMOS and PMOS halves
   meas tran p1_fall when v(xmod.p1)=$&th fall=$k
   meas tran p1d_fall when v(xmod.p1d)=$&th fall=$k
@@ -120,7 +134,10 @@ repeat $&edges
   meas tran p2d_fall when v(xmod.p2d)=$&th fall=$k
   meas tran p2b_rise when v(xmod.p2b)=$&th rise=$k
   meas tran p2db_rise when v(xmod.p2db)=$&th rise=$k
+  meas tran p1e_fall when v(xmod.p1e)=$&th fall=$k
+  meas tran p1eb_rise when v(xmod.p1eb)=$&th rise=$k
   let errors = (p1d_fall le p1_fall) + (p1db_rise le p1b_rise) + (p2d_fall le p2_fall) + (p2db_rise le p2b_rise)
+  let errors = errors + (p1e_fall le p1_fall) + (p1eb_rise le p1b_rise)
   let lead1 = (p1d_fall - p1_fall) / 1n
   let lead2 = (p2d_fall - p2_fall) / 1n
   echo "edge $k: p1d falls $&lead1 ns after p1, p2d $&lead2 ns after p2"
@@ -131,8 +148,33 @@ repeat $&edges
   set k = "$&next"
 end
 
+* p1e closes integrator 2's bottom-plate switches, which move x2 through s2,
+* only after the comparator has decided: time from each cclk rise to the next
+* p1e closing (NMOS or PMOS half, whichever is first), over the cclk rises
+* after reset. Its rise after p2d falls is not a non-overlap gap and is left
+* out of gap_max; p1e_lag_ns prints it against p1d.
+set cclk_lead_min = 1000
+set p1e_lag = 0
+foreach m 1 2 3
+  meas tran cclk_rise when v(xmod.cclk)=$&th rise=$m
+  meas tran p1e_on_n when v(xmod.p1e)=$&th rise=1 td=$&cclk_rise
+  meas tran p1e_on_p when v(xmod.p1eb)=$&th fall=1 td=$&cclk_rise
+  let before = cclk_rise - 20n
+  meas tran p1d_on when v(xmod.p1d)=$&th rise=1 td=$&before
+  let on = p1e_on_n + (p1e_on_p lt p1e_on_n) * (p1e_on_p - p1e_on_n)
+  let lead = (on - cclk_rise) / 1n
+  let lag = (p1e_on_n - p1d_on) / 1n
+  echo "cclk rise $m: p1e closes $&lead ns later, $&lag ns after p1d"
+  let value = $cclk_lead_min
+  let value = value + (lead lt value) * (lead - value)
+  set cclk_lead_min = "$&value"
+  set p1e_lag = "$&lag"
+end
+
 echo "gap_min_ns = $gap_min"
 echo "gap_max_ns = $gap_max"
 echo "order_errors = $order_errors"
+echo "p1e_after_cclk_ns = $cclk_lead_min"
+echo "p1e_lag_ns = $p1e_lag"
 .endc
 .end

@@ -29,7 +29,7 @@ Rpd pd_src pd 100
 Vrst rst_src 0 PWL(0 {vddd} {t_rst} {vddd} {t_rst+edge} 0)
 Rrst rst_src rst 100
 
-Xclk vddd 0 clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb clkgen
+Xclk vddd 0 clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb p1e p1eb clkgen
 
 * x2 as in the modulator: o1 (about 0.65 V) reaches the output plates of Ci2
 * through the phase-2 output switches, and the plates float in phase 1. Each

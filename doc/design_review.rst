@@ -95,8 +95,8 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - D8
      - An unshaped in-band floor at 1.024 MHz and ss_cold.
      - medium
-     - Open, see the result.
-     - ``make tone``: the -6 dBFS tone at 1.024 MHz and ss_cold, at two tolerance settings.
+     - Two causes. In the circuit, the comparator decided while integrator 2's bottom plates moved at p1d, which acted as a hysteresis of 13 to 21 mV at ss_cold; those switches now move on p1e, which rises 9.6 to 14.8 ns after cclk (notes/comparator-bottom-plate-kick.md). In the simulator, at tt and ff_hot the default step control stepped over the comparator's regeneration; the tone bench runs at trtol 1 (notes/comparator-step-control.md).
+     - ``make tone`` with ``lightshare.residual``, which fits each integrator's update and the comparator's threshold and hysteresis and runs the ideal loop on the record's own input; clkgen row ``decision_before_p1e``; the tolerance runs in the notes.
 
 Results
 -------

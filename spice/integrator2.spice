@@ -1,10 +1,14 @@
 * integrator 2: samples x1 from o2 in phase 1, closed by the one-stage amplifier in phase 2
 .subckt integrator2 vdda vssa vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb
++ p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb
 
-* sampling: bottom plates take o2 in phase 1, then are shorted in phase 2
-Xbop o2p b2p p1d p1db vdda vssa tgate
-Xbon o2n b2n p1d p1db vdda vssa tgate
+* sampling: bottom plates take o2 in phase 1, then are shorted in phase 2.
+* They move on p1e, which rises only after the comparator has decided on x2
+* (cclk follows p1d) and falls with p1d: through s2 their step at the start
+* of phase 1 moved x2 by tens of mV while the comparator decided, as a
+* hysteresis that followed the previous bit
+Xbop o2p b2p p1e p1eb vdda vssa tgate
+Xbon o2n b2n p1e p1eb vdda vssa tgate
 Xbsh b2p b2n p2d p2db vdda vssa tgate
 
 * sampling capacitors, 400 fF each
@@ -12,8 +16,8 @@ XCs2p s2p b2p sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCs2n s2n b2n sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 
 * DAC capacitors, 40 fF each: vcm in phase 1, DAC level in phase 2
-Xfvp vcm f2p p1d p1db vdda vssa tgate_lvt
-Xfvn vcm f2n p1d p1db vdda vssa tgate_lvt
+Xfvp vcm f2p p1e p1eb vdda vssa tgate_lvt
+Xfvn vcm f2n p1e p1eb vdda vssa tgate_lvt
 Xfdp dacp f2p p2d p2db vdda vssa tgate_lvt
 Xfdn dacn f2n p2d p2db vdda vssa tgate_lvt
 XCf2p s2p f2p sky130_fd_pr__cap_mim_m3_1 W=4.33 L=4.33 MF=1

@@ -2,14 +2,14 @@
 .subckt modulator vdda vssa vddd vssd inp inn refp refn vcm clk fast pd rst bit
 
 Xbias vdda vssa pd fast ibp ibn vcmi bias
-Xclk vddd vssd clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb clkgen
+Xclk vddd vssd clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb p1e p1eb clkgen
 * the common-mode loops pass through pins so that benches can open them
 Xamp vdda vssa ainp ainn o1p o1n o2p o2n p1 p1b p2 p2b hold holdb ibp ibn cm1 cm1 cm2 cm2 amp
 
 Xint1 vdda vssa inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
 + p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator1
 Xint2 vdda vssa vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator2
++ p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb integrator2
 
 Xcmp vddd vssd x2p x2n cclk hold bit bitb comparator
 

@@ -67,7 +67,7 @@ The first command installs the Python packages and runs the main job: the whole 
 | layout/ | the Magic script that draws the amp cell, its plot script and the coupling report of its extraction (`make coupling`) |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
 | benches/ | ngspice decks of every specification row, and their shared includes |
-| lightshare/ | sinc-squared decimation, SNDR and the post scripts of the benches |
+| lightshare/ | sinc-squared decimation, SNDR, the post scripts of the benches, and the per-period residuals of the integrators and the comparator in a tone record (residual.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone) |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
