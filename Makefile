@@ -56,7 +56,8 @@ crossings: build layout
 	-signoff sim sweeps/crossings.toml amp_loop startup tgate clkgen comparator powerdown \
 		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
-# -6 dBFS tone at 1.024 MHz and ss_cold, about an hour of one core
+# -6 dBFS tone at 1.024 MHz and ss_cold, 4,140 periods at trtol 1: about five
+# hours of one core (2,100 periods took 2 h 27 min beside other runs)
 tone: build layout
 	signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold
 

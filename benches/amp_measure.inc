@@ -37,7 +37,9 @@ foreach setting 0 1
     * the fallback's default length for the power-down start, as before
     optran 1 1 1 100n 10u 0
     option gminsteps=1
-    tran 10n $&t_stop
+    * step capped at 50 ns as in the modulator benches, not at TSTEP
+    * (doc/notes/bench-step-cap.md)
+    tran 10n $&t_stop 0 50n
 
     * transient values just before the phase under test ends
     let last = length(time) - 1

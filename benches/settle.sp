@@ -4,6 +4,8 @@ settle: integrator 1 at 1.024 MHz in steady state, a large step with a large car
 
 * The default reltol leaves millivolt steps in x1 at each breakpoint, larger
 * than the tens of microvolts being measured, so the tolerances are tightened.
+* The step is capped at 50 ns as in the modulator benches; without the cap
+* ngspice takes TSTEP (5 ns) as the largest step (doc/notes/bench-step-cap.md).
 .options reltol=1e-5 vntol=1e-8
 .control
 set num_threads=1
@@ -17,7 +19,7 @@ reset
 let first_phase = 16
 let phases = 40
 let t_run = t_first + (phases - 1)*period
-tran 5n $&t_run
+tran 5n $&t_run 0 50n
 let x1 = v(xint1.x1p) - v(xint1.x1n)
 let x2 = v(x2p) - v(x2n)
 
@@ -59,7 +61,7 @@ alterparam stretch_phase = $chosen
 alterparam stretch = 1
 reset
 let t_record = t_first + $chosen*period + period/2
-tran 5n $&t_record
+tran 5n $&t_record 0 50n
 let t_pick = t_first + $chosen*period
 let t_final = t_pick + period/2 - 5e-9
 let t_before = t_pick - period/2 - 5e-9

@@ -130,7 +130,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - D1
      - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts). On the first extracted cell the o2 common mode swung about 25 mV with the 0.3 V input at ff_hot and no band held. The cause was the layout's alphabetical track order, which ran o1p beside o2n (42 fF), o1n beside ibp (15 fF) and cm1s beside cm2s (36 fF). With mirrored pairs and vssa shields (notes/layout-coupling.md) the extracted cell gives 35.2 us (tt), 27.3 us (ss_cold) and 39.1 us (ff_hot), with the o2 common mode within 0.6 mV over the last eight samples (signoff sim runs of the wakeup bench, Gear and then the damped trapezoidal rule, the same 39.06 us).
    * - D2
-     - Steady-state settle on the extracted amplifier, shielded routing, in the CI run named in the README: 0.0138% at ss_cold, 0.0106% at tt and 0.0087% at ff_hot. On the first extracted layout it was 0.032% at ss_cold, and on the schematic at ss_cold 0.045%.
+     - Steady-state settle on the extracted amplifier, shielded routing, in the CI run named in the README: 0.0113% at ss_cold, 0.0105% at tt and 0.0087% at ff_hot, with integrator 2's bottom plates on p1e (D8). Before p1e it was 0.0138% at ss_cold, on the first extracted layout 0.032%, and on the schematic at ss_cold 0.045%.
    * - D3
      - Overlap 2.23 ns in all over 11 changes before, 0 after. The charge from refp per change, 0.999 pC before and 1.016 pC after, does not tell the drives apart (dac_charge, tt, schematic).
    * - D4
@@ -142,12 +142,27 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - D7
      - The comparator bench gave no late change at any corner at both tolerances after the fix, against 4 in 30 decisions at ff_hot before. In whole-modulator records the idle SR latch flipped twice more, inside a single solver step at a clk edge, with no input of the latch moving, and the decision set it back 13 ns later (notes/comparator-edge-glitch.md, notes/comparator-decision-glitch.md). A solver change or extra capacitance removes it from a given record, so it belongs to the integration. The latch nodes now carry 11 fF each, the post scripts print the periods with two changes as ``bit_glitches``, and the row ``bit_one_change`` holds it at zero over the eight offset samples. With the capacitors in, an earlier build still had one such period in samples 4 and 8, at the same clk edge; the build of this version has none.
    * - D8
-     - Not concluded. Before the comparator fix, the tone at 1.024 MHz and ss_cold (4,092 samples, schematic, default tolerances, TMAX 50 ns) gave 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop on the same input, with 88 bit changes outside the decision window. On the extracted amplifier with the shielded routing, the damped trapezoidal rule and the KLU solver, but before the latch capacitors and the wider MPP (``signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold``), it gave 67.2 dB and a floor of -61.9 dBc a bin. The noise from 5 to 16 kHz in the four 1,023-sample pieces was -65.9, -64.2, -67.0 and -58.2 dBFS, against -71.4, -76.9, -74.5 and -76.7 dBFS for the ideal loop on the record's own input. In 12 periods of that record bit dropped inside the solver step of the rising clk edge and came back with the decision 16 to 18 ns later, the latch flip of D7, so the floor still carries the integration's errors. The run with tenfold tighter tolerances (Gear, first layout) was stopped unfinished after 3 h 10 min of CPU. With the latch capacitors and the wider MPP in (the same command with ``--at periods=2100``, read with ``--samples 2048 --pieces 2``), the record had no latch flip, and the 5 to 16 kHz noise of its two pieces was -64.2 and -65.1 dBFS against -70.0 and -74.4 dBFS for the ideal loop, so the excess is not only the flips. Whether any of the floor is the circuit is not known yet.
+     - Concluded: one cause in the circuit, one in the simulator. Integrator settling and the input and reference sampling are not among them. All records are the -6 dBFS 1,250 Hz tone at 1.024 MHz over 2,100 periods on the extracted amplifier (``signoff sim sweeps/modulator_sweeps.toml tone_fast --corner C --at periods=2100``), read by ``lightshare.residual`` over 2,035 periods. "bits" is the record's noise from 5 to 16 kHz, the mean of one bin against a full-scale sine; "ideal" is the ideal loop at the record's fitted coefficients on the record's own sampled input; "agree" is the share of decisions with the sign of integrator 2's state (not kept for the first tt record).
+
+       ========================  =========  =======  ==========  ==========
+       design, tolerance         corner     agree    bits dBFS   ideal dBFS
+       ========================  =========  =======  ==========  ==========
+       bottom plates on p1d      ss_cold    90.8%    -66.2       -78.5
+       bottom plates on p1d      tt         --       -76.4       -74.9
+       p1e, default (trtol 7)    ss_cold    99.0%    -74.1       -73.8
+       p1e, default (trtol 7)    tt         97.3%    -70.5       -76.7
+       p1e, default (trtol 7)    ff_hot     91.5%    -62.4       -75.4
+       p1e, trtol 1              ss_cold    99.3%    -76.1       -73.5
+       p1e, trtol 1              tt         99.5%    -74.1       -76.8
+       p1e, trtol 1              ff_hot     99.9%    -79.0       -74.0
+       ========================  =========  =======  ==========  ==========
+
+       Before the fix, the comparator fitted a hysteresis of 13 mV at ss_cold (21 mV at 256 kHz, where the bits gave -66.7 against -76.8 dBFS from 1.25 to 4 kHz), from integrator 2's bottom plates moving during its decision (notes/comparator-bottom-plate-kick.md). With them on p1e no hysteresis fits at any corner. At the default tolerances the tt and ff_hot records still had decisions against inputs of up to 32 and 107 mV, where the solver stepped over the regeneration; a 300-period ff_hot deck gave 43 such decisions in 235 periods at the default, none at tenfold tighter reltol, vntol, abstol and chgtol, and none at trtol 1 (notes/comparator-step-control.md). At trtol 1 the decisions against the state's sign are 10, 3 and 14 of 2,055 (tt, ff_hot, ss_cold), all at states under 0.8 mV, and the floor lies from 5.0 dB under (ff_hot) to 2.7 dB over (tt) the ideal loop's, so no excess is left. Referred to the input, integrator 1's residual is -116 dBFS or lower, integrator 2's -120 dBFS or lower and the input sampling's -84 dBFS or lower from 5 to 16 kHz. The 2,100-period records are too short for the 4 kHz SNDR (8 bins), so sndr_fast is left to the model. Each trtol-1 record took 2 h 21 min to 2 h 27 min on one thread, beside two others and a CI run. The CI benches keep the default tolerances: mod_dc at ff_hot gave 0.0000% FS at the default and 0.0122% FS at trtol 1 (96 of 300 bits differ), within the 0.022 to 0.024% spread of D5. A run of the design before p1e at tenfold tighter tolerances at ss_cold was lost unfinished when the machine restarted, and one on the first layout was stopped unfinished after 3 h 10 min of CPU. Earlier records: before the comparator fix, 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop with 88 bit changes outside the decision window; before the latch capacitors, 67.2 dB with 12 latch flips of D7.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The amp_loop figures come from ``signoff sim sweeps/crossings.toml amp_loop`` runs made after the AC benches were set to start their operating point with source stepping, and the rest from one ``make crossings`` run.
+``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The figures come from ``signoff sim sweeps/crossings.toml`` with the six benches at the four corners, run on the version with the bottom-plate phase p1e (D8) and with the AC benches starting their operating point with source stepping, as ``make crossings`` runs them.
 
 A first run of this version's amp_loop, still with gmin stepping first, found a DC state with the amplifier's gain gone at ff_rc_high_hot (no crossover, 11 mV from the transient), and an earlier run on the first layout one 588 mV away at ss_rc_low_cold. Both were the bench's DC solution, not the circuit (notes/ac-op-gmin-state.md).
 
@@ -173,7 +188,7 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
      - met
    * - pd_current
      - 1 uA or less
-     - 0.0046 uA (ff_rc_high_hot)
+     - 0.0048 uA (ff_rc_high_hot)
      - met
    * - loop_switch_ron
      - 1.4 kOhm or less
@@ -181,7 +196,11 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
      - met
    * - nonoverlap_gap, nonoverlap_gap_max
      - 5 to 20 ns
-     - 8.49 ns (ff_rc_high_hot) to 13.6 ns (ss_hot)
+     - 8.49 ns (ff_rc_high_hot) to 13.7 ns (ss_hot)
+     - met
+   * - decision_before_p1e
+     - 7 ns or more
+     - 11.97 ns (ss_rc_low_cold)
      - met
    * - phase_order, comparator_sign, comparator_late_bit, comparator_edge_glitch
      - 0
@@ -189,13 +208,13 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
      - met
    * - decision_time
      - 5 ns or less
-     - 3.97 ns at 100 uV (ss_rc_low_cold)
+     - 3.96 ns at 100 uV (ss_rc_low_cold)
      - met
    * - decision_window
      - 5 ns or more
-     - 5.85 ns (ff_rc_high_hot)
+     - 5.84 ns (ff_rc_high_hot)
      - met
    * - loop_operating_point
      - 5 mV or less
-     - 6.1 to 8.2 mV, worst at ff_rc_high_hot (the o2 common mode, notes/o2-cm-tail.md)
+     - 5.7 to 8.2 mV, worst at ff_rc_high_hot (the o2 common mode, notes/o2-cm-tail.md)
      - missed, in signoff/pending

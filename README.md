@@ -20,25 +20,27 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 0311ec8, worst of tt, ss_cold and ff_hot unless a corner is named).
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 0f67656, worst of tt, ss_cold and ff_hot unless a corner is named).
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 60.9 deg (tt), 61.5 (ss_cold), 61.2 (ff_hot); amp alone 60.6 to 61.1 deg | met |
+| pm_two_stage | 55 deg | 60.2 deg (tt), 61.0 (ss_cold), 60.9 (ff_hot); amp alone 60.6 to 61.1 deg | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.1 deg or more | met |
 | gain_two_stage | 65 dB | 99.3 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0138 % (ss_cold), 0.0106 % (tt), 0.0087 % (ff_hot) | met |
+| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0113 % (ss_cold), 0.0105 % (tt), 0.0087 % (ff_hot) | met |
 | wakeup | 40 us | 27.3 (ss_cold) to 39.1 us (ff_hot) | met |
 | function_typical (ramp, tt) | 0.5 % FS | 0.030 % FS | met |
-| function_corners (DC) | 0.5 % FS | 0.049 % FS (ss_cold) | met |
-| function_fast (1.024 MHz, ss_cold) | 0.5 % FS | 0.024 % FS | met |
-| function_mismatch, 8 samples at tt | 1 % FS | 0.60 % FS worst (4.8 mV, sample 2) | met |
-| offset_sigma (stretch) | 2 mV | 2.63 mV over the 8 samples | missed |
-| power (tt) | 150 uW | 79.9 uW | met |
-| pd_current | 1 uA | 0.0046 uA (ff_hot) | met |
+| function_corners (DC) | 0.5 % FS | 0.012 % FS (tt) | met |
+| function_fast (1.024 MHz, ss_cold) | 0.5 % FS | under 0.0001 % FS | met |
+| function_mismatch, 8 samples at tt | 1 % FS | 0.38 % FS worst (3.0 mV, sample 6) | met |
+| offset_sigma (stretch) | 2 mV | 1.85 mV over the 8 samples | met |
+| power (tt) | 150 uW | 80.1 uW | met |
+| pd_current | 1 uA | 0.0048 uA (ff_hot) | met |
 | decision_time (100 uV, ss_cold) | 5 ns | 4.10 ns | met |
+| nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.43 ns (ff_hot) to 12.93 ns (ss_cold) | met |
+| decision_before_p1e (project row) | 7 ns | 9.60 ns (ff_hot) to 14.78 ns (ss_cold) | met |
 | bit_one_change, 8 samples at tt | 0 | 0 | met |
-| ac_operating_point, loop_operating_point | 5 mV | 8.4 mV and 10.7 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+| ac_operating_point, loop_operating_point | 5 mV | 8.1 mV and 10.3 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
 
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 

@@ -26,4 +26,4 @@ Integrator 2's four bottom-plate switches of phase 1 move on a new phase, p1e, w
 
 ## Result
 
-See the D8 result in doc/design_review.rst for the records of the fixed circuit.
+See the D8 result in doc/design_review.rst for the records of the fixed circuit. In the CI run of the version with p1e (named in the README) the mismatch rows moved as well: function_mismatch's worst sample fell from 0.60% FS to 0.38% FS and offset_sigma from 2.63 mV to 1.85 mV over the same eight samples, with no other change to the circuit. Those runs do not separate the mechanism; a kick that depends on the previous bit and on mismatched bottom-plate switches would act as an offset at zero input, which fits but was not shown.
