@@ -20,14 +20,14 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 0f67656, worst of tt, ss_cold and ff_hot unless a corner is named).
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 981e797, worst of tt, ss_cold and ff_hot unless a corner is named).
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 60.2 deg (tt), 61.0 (ss_cold), 60.9 (ff_hot); amp alone 60.6 to 61.1 deg | met |
+| pm_two_stage | 55 deg | 60.4 deg (tt), 61.0 (ss_cold), 60.8 (ff_hot); amp alone 60.6 to 61.1 deg | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.1 deg or more | met |
 | gain_two_stage | 65 dB | 99.3 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0113 % (ss_cold), 0.0105 % (tt), 0.0087 % (ff_hot) | met |
+| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0100 % (ss_cold), 0.0105 % (tt), 0.0087 % (ff_hot) | met |
 | wakeup | 40 us | 27.3 (ss_cold) to 39.1 us (ff_hot) | met |
 | function_typical (ramp, tt) | 0.5 % FS | 0.030 % FS | met |
 | function_corners (DC) | 0.5 % FS | 0.012 % FS (tt) | met |
@@ -40,7 +40,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.43 ns (ff_hot) to 12.93 ns (ss_cold) | met |
 | decision_before_p1e (project row) | 7 ns | 9.60 ns (ff_hot) to 14.78 ns (ss_cold) | met |
 | bit_one_change, 8 samples at tt | 0 | 0 | met |
-| ac_operating_point, loop_operating_point | 5 mV | 8.1 mV and 10.3 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+| ac_operating_point, loop_operating_point | 5 mV | 8.9 mV and 10.3 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
 
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
@@ -77,9 +77,9 @@ The first command installs the Python packages and runs the main job: the whole 
 
 ## CPU cost
 
-The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread, extracted amplifier): 1.42 s, against 2.66 s with Gear integration and the default solver.
+The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread, extracted amplifier): 1.59 s with integrator 2's bottom plates on p1e (three single-thread simulations running beside it), against 1.42 s before p1e and 2.66 s with Gear integration and the default solver. The settle bench and the settled transients of amp_ac and amp_loop cap the step at 50 ns as well (doc/notes/bench-step-cap.md).
 
-The whole CI run of this version (commit 0311ec8; the commits after it change only documents) on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, another single-thread simulation running beside it) took 24 min 45 s of wall time and 10,410 s of CPU (10,359 s user, 51 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 87 minutes. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
+The whole CI run of this version (commit 981e797; the commits after it change only documents) on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, nothing else running) took 27 min 58 s of wall time and 11,780 s of CPU (11,723 s user, 57 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 98 minutes. The run of the commit before the step caps (0f67656) took 32 min 17 s and 13,498 s of CPU. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
 
 ## Not built yet
 
