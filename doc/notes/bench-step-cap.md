@@ -2,7 +2,7 @@
 
 ## Failing case
 
-The clean-clone CI run of the version that moved integrator 2's bottom plates to p1e took 13,498 s of CPU (32 min 17 s on 8 cores, nothing else running), above the project's budget of about 3.5 hours and close to 120 minutes on 2 cores. `make cpu-cost` gave 1.59 s a period against 1.42 s before p1e, whose late rising edge adds time points to every period.
+The clean-clone CI run (commit 0f67656) of the version that moved integrator 2's bottom plates to p1e took 13,498 s of CPU (32 min 17 s on 8 cores, nothing else running), above the project's budget of about 3.5 hours and close to 120 minutes on 2 cores. `make cpu-cost` gave 1.59 s a period against 1.42 s before p1e, whose late rising edge adds time points to every period.
 
 ## Cause
 
@@ -10,7 +10,7 @@ Two benches still ran `tran` with no largest step, so ngspice capped every step 
 
 ## Fix
 
-Both cap the step at 50 ns, as the modulator benches do. At ss_cold, one run each against the CI run before the change:
+Both cap the step at 50 ns, as the modulator benches do. At ss_cold, one `signoff sim signoff/modulator.toml` run of each bench (extracted amplifier, other blocks schematic) against the clean-clone CI run of 0f67656 before the change:
 
 | bench, ss_cold | figure | step cap TSTEP | step cap 50 ns |
 |---|---|---|---|
