@@ -92,3 +92,31 @@ def test_noise_dbfs_of_white_noise():
 def test_noise_dbfs_band_inside_the_skirt_fails():
     with pytest.raises(ValueError, match="gives bins"):
         noise_dbfs(np.ones(4096), 4096.0, 2.0, 100.0)
+
+
+# A single-bit stream with a known tone and noise: bit = sign(s + d) with d
+# uniform on (-1, 1) has mean s for |s| <= 1, so the bits carry the sine at
+# its own amplitude plus uncorrelated noise of power 1 - A^2 / 2 spread evenly
+# up to fs / 2.
+
+def dithered_bits(amplitude, seed=11):
+    rng = np.random.default_rng(seed)
+    sine = amplitude * np.sin(2 * np.pi * TONE * np.arange(N) / FS + 0.3)
+    return np.where(sine + rng.uniform(-1, 1, N) >= 0, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("amplitude, band", [(0.5, 4e3), (0.25, 16e3)])
+def test_single_bit_stream_matches_closed_form(amplitude, band):
+    bits = dithered_bits(amplitude)
+    assert set(np.unique(bits)) == {-1.0, 1.0}
+    noise_power = (1 - amplitude**2 / 2) * 2 * band / FS
+    expected = 10 * np.log10((amplitude**2 / 2) / noise_power)
+    assert sndr_db(bits, FS, band, tone_hz=TONE) == pytest.approx(expected, abs=0.5)
+
+
+def test_single_bit_stream_noise_per_bin():
+    # white noise of power P against a full-scale sine (power 1/2) over N/2
+    # bins gives 2 P / (N / 2) a bin
+    amplitude = 0.5
+    expected = 10 * np.log10(4 * (1 - amplitude**2 / 2) / N)
+    assert noise_dbfs(dithered_bits(amplitude), FS, 20e3, 100e3) == pytest.approx(expected, abs=0.3)
