@@ -17,7 +17,7 @@ from lightshare.bitstream import (
     read_wrdata,
     sample_at_falling_edges,
 )
-from lightshare.decimate import TAPS, sinc2_average, sinc2_filter
+from lightshare.decimate import TAPS, sinc2_filter, sinc2_weights
 from lightshare.spectrum import floor_dbc, noise_dbfs, sndr_db
 
 FULL_SCALE = 0.8
@@ -36,6 +36,9 @@ DECISION_WINDOW = 0.25
 # ahead of the edge's mid-rail crossing (1 ns of the 2 ns edge, and the time
 # step across it); such a change counts as the edge's own.
 EDGE_LEAD = 2e-9
+# The settled record of a DC run starts this many valid samples after rst
+# falls; reset_alternation holds the loop's start to 10.
+DC_SKIP = 16
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 RECOVERY_TOLERANCE = 0.01
@@ -143,15 +146,29 @@ def bits_and_input(args, vdd, mode):
 
 def run_dc(args, vdd):
     bits, level, glitches = bits_and_input(args, vdd, "dc")
-    level = level[-TAPS:]
 
-    average = sinc2_average(bits)
-    input_fs = float(np.mean(level))
-    error_pct = 100 * abs(average - input_fs)
+    # Every complete window of the settled record counts, against the mean
+    # input over that window. One window can land on the 1/8192 grid of the
+    # average by chance, so the worst window is the figure and the mean of
+    # all windows is printed beside it.
+    output = sinc2_filter(bits)
+    reference = sinc2_filter_input(level)
+    error = output - reference
+    worst = int(np.argmax(np.abs(error)))
+    error_pct = 100 * abs(float(error[worst]))
+    mean_pct = 100 * float(np.mean(error))
     if args.prefix == "offset":
-        offset_mv = 1000 * FULL_SCALE * (average - input_fs)
-        return [("offset_error_pct", error_pct), ("offset_mv", offset_mv), ("bit_glitches", glitches)]
-    return [("average", average), ("input_fs", input_fs), ("dc_error_pct", error_pct), ("bit_glitches", glitches)]
+        offset_mv = 1000 * FULL_SCALE * float(np.mean(error))
+        return [("offset_error_pct", error_pct), ("offset_mean_pct", mean_pct), ("offset_mv", offset_mv),
+                ("windows", output.size), ("bit_glitches", glitches)]
+    return [("average", float(np.mean(output))), ("input_fs", float(np.mean(reference))),
+            ("dc_error_pct", error_pct), ("dc_mean_error_pct", mean_pct), ("worst_window", worst),
+            ("windows", output.size), ("bit_glitches", glitches)]
+
+
+def sinc2_filter_input(level):
+    """Mean input of each window, with the same weights as the bits."""
+    return np.convolve(level, sinc2_weights(), mode="valid")
 
 
 def run_ramp(args, vdd):
@@ -370,8 +387,9 @@ def parser():
                          "(default SIGNOFF_VDDD, else 1.8)")
         return sub
 
-    dc = mode("dc", "sinc2 average of the last 255 valid bits against the input")
-    dc.add_argument("--skip", type=skip_count, default=0, metavar="N")
+    dc = mode("dc", "worst and mean sinc2 window of the settled record against the input")
+    dc.add_argument("--skip", type=skip_count, default=DC_SKIP, metavar="N",
+                    help=f"valid samples left out as the loop's start (default {DC_SKIP})")
     dc.add_argument("--prefix", choices=["dc", "offset"], default="dc")
 
     ramp = mode("ramp", "worst sinc2 error against a slow input ramp")

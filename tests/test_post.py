@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lightshare.decimate import sinc2_weights
 from lightshare.post import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,14 +112,39 @@ def dc_record(tmp_path, volts, valid=300, flip=False, **options):
 def test_dc_known_average(tmp_path, capsys):
     code, values, err = run(capsys, "dc", dc_record(tmp_path, 0.404))
     assert code == 0, err
-    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5, "bit_glitches": 0}, rel=1e-6)
+    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5,
+                                    "dc_mean_error_pct": -0.5, "worst_window": 0, "windows": 30,
+                                    "bit_glitches": 0}, rel=1e-6)
 
 
-def test_dc_input_is_the_mean_over_the_last_window(tmp_path, capsys):
-    volts = np.where(np.arange(300) < 45, 0.8, 0.404)
+@pytest.mark.parametrize("flipped", [40, 260])
+def test_dc_worst_window_of_the_whole_record(tmp_path, capsys, flipped):
+    # one bit flipped early or late in the settled record: the windows that
+    # hold it are off by twice its weight, the others are exact
+    bits = np.resize(PATTERN, 300)
+    bits[flipped] = -bits[flipped]
+    path = write_record(tmp_path / "dc.txt", modulator_cycles(bits, 0.4))
+    code, values, err = run(capsys, "dc", path)
+    assert code == 0, err
+    output = np.convolve(bits[16:].astype(float), sinc2_weights(), mode="valid")
+    error = output - 0.5
+    assert values["windows"] == 30
+    assert values["dc_error_pct"] == pytest.approx(100 * np.abs(error).max(), rel=1e-7)
+    assert values["dc_error_pct"] > 0.1
+    assert values["worst_window"] == int(np.argmax(np.abs(error)))
+    assert values["dc_mean_error_pct"] == pytest.approx(100 * error.mean(), rel=1e-7)
+    assert abs(values["dc_mean_error_pct"]) < values["dc_error_pct"]
+
+
+def test_dc_each_window_against_its_own_input(tmp_path, capsys):
+    volts = np.where(np.arange(300) < 150, 0.404, 0.396)
     path = write_record(tmp_path / "dc.txt", modulator_cycles(np.resize(PATTERN, 300), volts))
     _, values, _ = run(capsys, "dc", path)
-    assert values["input_fs"] == pytest.approx(0.505, rel=1e-6)
+    level = volts[16:] / 0.8
+    reference = np.convolve(level, sinc2_weights(), mode="valid")
+    assert values["dc_error_pct"] == pytest.approx(100 * np.abs(0.5 - reference).max(), rel=1e-7)
+    assert 0.1 < values["dc_error_pct"] < 0.5
+    assert values["input_fs"] == pytest.approx(reference.mean(), rel=1e-7)
 
 
 def test_dc_inverted_bits_are_wrong(tmp_path, capsys):
@@ -210,14 +236,16 @@ def test_pulse_on_bit_inside_reset_is_not_judged(tmp_path, capsys):
 def test_offset_prefix_is_signed(tmp_path, capsys, volts, offset_mv):
     code, values, _ = run(capsys, "dc", "--prefix", "offset", dc_record(tmp_path, volts))
     assert code == 0
-    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv, "bit_glitches": 0}, rel=1e-6)
+    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mean_pct": offset_mv / 8,
+                                    "offset_mv": offset_mv, "windows": 30, "bit_glitches": 0}, rel=1e-6)
 
 
 def test_dc_skip_and_count(tmp_path, capsys):
     path = dc_record(tmp_path, 0.4, valid=300)
     assert run(capsys, "dc", "--skip", 45, path)[0] == 0
     check_fails(capsys, "needs 301 valid samples, found 300", "dc", "--skip", 46, path)
-    check_fails(capsys, "needs 255 valid samples, found 254", "dc", dc_record(tmp_path, 0.4, valid=254))
+    check_fails(capsys, "needs 271 valid samples, found 270", "dc", dc_record(tmp_path, 0.4, valid=270))
+    assert run(capsys, "dc", "--skip", 0, dc_record(tmp_path, 0.4, valid=255))[0] == 0
 
 
 def test_reset_samples_do_not_count(tmp_path, capsys):
@@ -279,7 +307,8 @@ def test_command_line_exit_codes(tmp_path):
         cwd=ROOT, capture_output=True, text=True, env=environment,
     )
     assert good.returncode == 0, good.stderr
-    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5", "bit_glitches = 0"]
+    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5", "dc_mean_error_pct = -0.5",
+                                      "worst_window = 0", "windows = 30", "bit_glitches = 0"]
 
     bad = subprocess.run(
         [sys.executable, "-m", "lightshare.post", "dc", CASES / "garbled.txt"],
