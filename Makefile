@@ -49,11 +49,11 @@ input-cm: build layout
 o2-load: build layout
 	signoff sim sweeps/modulator_sweeps.toml amp_ac --corner ss_cold --at c_o2_extra=0,0.5p,1p
 
-# each block's shortest bench at the four crossing corners, about half an
-# hour of CPU on four cores
+# each block's shortest bench at the four crossing corners, with the settle
+# and wakeup benches, about two hours of CPU on four cores
 CROSSINGS := ss_hot,ff_hot_low,ss_rc_low_cold,ff_rc_high_hot
 crossings: build layout
-	-signoff sim sweeps/crossings.toml amp_loop startup tgate clkgen comparator powerdown \
+	-signoff sim sweeps/crossings.toml amp_loop startup tgate clkgen comparator powerdown settle wakeup \
 		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
 # -6 dBFS tone at 1.024 MHz and ss_cold, 4,140 periods at trtol 1: about five
