@@ -21,6 +21,10 @@ Xtsn s1n vcmi p2 p2b vdda vssa tgate
 Xrsp s1p vcmi hold holdb vdda vssa tgate
 Xrsn s1n vcmi hold holdb vdda vssa tgate
 
+* o2p and o2n joined in reset, so that the amplifier is not left open-loop
+* while its common-mode loops settle
+Xrso o2p o2n hold holdb vdda vssa tgate
+
 * amplifier input in phase 1
 Xap s1p ainp p1 p1b vdda vssa tgate
 Xan s1n ainn p1 p1b vdda vssa tgate

@@ -29,6 +29,10 @@ Xtsn s2n vcmi p1 p1b vdda vssa tgate
 Xrsp s2p vcmi hold holdb vdda vssa tgate
 Xrsn s2n vcmi hold holdb vdda vssa tgate
 
+* o1p and o1n joined in reset, so that the amplifier is not left open-loop
+* while its common-mode loops settle
+Xrso o1p o1n hold holdb vdda vssa tgate
+
 * amplifier input in phase 2, crossed so that charge carried into
 * integrator 1 opposes x2
 Xap s2p ainn p2 p2b vdda vssa tgate
