@@ -288,8 +288,12 @@ def run_wakeup(args, vdd):
             f"{SETTLE_SAMPLES} that are averaged"
         )
     tail = slice(-SETTLE_SAMPLES, None)
+
+    # The next sample is where the wake-up lands if it takes one period more,
+    # so a limit on it leaves a period of margin.
     return [
         ("t_wake_us", 1e6 * (record.times[first] - t_pd)),
+        ("t_next_us", 1e6 * (record.times[first + 1] - t_pd)),
         ("wake_sample", first),
         ("cm1_error_first_mv", 1000 * cm1_error[0]),
         ("cm2_error_first_mv", 1000 * cm2_error[0]),

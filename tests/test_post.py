@@ -517,7 +517,7 @@ def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
     code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, late))
     assert code == 0, err
     assert values == pytest.approx(
-        {"t_wake_us": wake_time(7), "wake_sample": 7, "cm1_error_first_mv": 20.0,
+        {"t_wake_us": wake_time(7), "t_next_us": wake_time(8), "wake_sample": 7, "cm1_error_first_mv": 20.0,
          "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0,
          "cm1_settled_spread_mv": 0.0, "cm2_settled_spread_mv": 0.0},
         rel=1e-5, abs=1e-9,
@@ -550,6 +550,17 @@ def test_wakeup_counts_from_the_last_exit_from_the_band(tmp_path, capsys):
     _, values, err = run(capsys, "wakeup", path)
     assert values["wake_sample"] == 10, err
     assert values["t_wake_us"] == pytest.approx(wake_time(10), rel=1e-6)
+    assert values["t_next_us"] == pytest.approx(wake_time(11), rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, sample", [
+    ({"ibias": 0.0, "cm1": 0.0, "cm2": 0.0}, 0),
+    ({"ibias": 0.0, "cm1": 0.0, "cm2": -0.012}, 7),
+])
+def test_wakeup_next_sample_is_one_period_later(tmp_path, capsys, errors, sample):
+    _, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, **errors))
+    assert values["t_next_us"] == pytest.approx(wake_time(sample + 1), rel=1e-6), err
+    assert values["t_next_us"] - values["t_wake_us"] == pytest.approx(1e6 * PERIOD, rel=1e-6)
 
 
 @pytest.mark.parametrize("ripple, sample", [(0.006, 0), (0.011, None)])
