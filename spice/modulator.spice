@@ -4,7 +4,7 @@
 Xbias vdda vssa pd fast ibp ibn vcmi bias
 Xclk vddd vssd clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb p1e p1eb clkgen
 
-* The amplifier's common-mode preset ends at the first falling clk edge after
+* The amplifier's common-mode preset ends at the second falling clk edge after
 * pd falls, so that both common-mode loops settle by refresh while hold still
 * keeps the integrators in reset (notes/wakeup-preset.md)
 Xpre vddd vssd clk pd preset presetb presetgen
