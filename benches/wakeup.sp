@@ -1,6 +1,11 @@
 wakeup: power-down release to the first valid sample, CMFB sense capacitors started at 0 V and at vdda
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=40 reset_periods=6 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
+* The record ends 16 valid samples after the last sample at which the wake-up
+* still meets wakeup_margin (sample 3), which the post script's settled band
+* needs. Reset is five periods, one less than before, because the common-mode
+* loops now settle by refresh while hold keeps the integrators in reset
+* (notes/wakeup-preset.md).
+.param fs=256k periods=24 reset_periods=5 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
 .param sense_start=0
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
