@@ -22,8 +22,10 @@ Xrsp s1p vcmi hold holdb vdda vssa tgate
 Xrsn s1n vcmi hold holdb vdda vssa tgate
 
 * o2p and o2n joined in reset, so that the amplifier is not left open-loop
-* while its common-mode loops settle
-Xrso o2p o2n hold holdb vdda vssa tgate
+* while its common-mode loops settle. A small NMOS is enough to hold the
+* offset current, and keeps its junctions off the running outputs.
+XMrso o2p hold o2n vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * amplifier input in phase 1
 Xap s1p ainp p1 p1b vdda vssa tgate

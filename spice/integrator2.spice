@@ -30,8 +30,10 @@ Xrsp s2p vcmi hold holdb vdda vssa tgate
 Xrsn s2n vcmi hold holdb vdda vssa tgate
 
 * o1p and o1n joined in reset, so that the amplifier is not left open-loop
-* while its common-mode loops settle
-Xrso o1p o1n hold holdb vdda vssa tgate
+* while its common-mode loops settle. A small NMOS is enough to hold the
+* offset current, and keeps its junctions off the running outputs.
+XMrso o1p hold o1n vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * amplifier input in phase 2, crossed so that charge carried into
 * integrator 1 opposes x2
