@@ -97,6 +97,11 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - medium
      - Two causes. In the circuit, the comparator decided while integrator 2's bottom plates moved at p1d, which acted as a hysteresis of 13 to 21 mV at ss_cold; those switches now move on p1e, which rises 9.6 to 14.8 ns after cclk (notes/comparator-bottom-plate-kick.md). In the simulator, at tt and ff_hot the default step control stepped over the comparator's regeneration; the tone bench runs at trtol 1 (notes/comparator-step-control.md).
      - ``make tone`` with ``lightshare.residual``, which fits each integrator's update and the comparator's threshold and hysteresis and runs the ideal loop on the record's own input; clkgen row ``decision_before_p1e``; the tolerance runs in the notes.
+   * - E1
+     - Wake-up at ff_hot was 39.06 us with the next sample at 42.97 us, so no period of margin was left. The first running period stepped the o1 common mode by 4 to 6 mV and o2 by five to six times that, and one of eight mismatch samples at ff_hot took 42.97 us.
+     - high
+     - The preset clamped outputs and CMFB nodes to levels at which the stages do not balance, so the sense capacitors lost charge when hold fell. The preset now ends at the second falling clk edge after pd (new cell presetgen), the loops settle by refresh while the integrators are held, and the integrators join o1p to o1n and o2p to o2n in reset. Reset is five periods at 256 kHz instead of six (notes/wakeup-preset.md).
+     - wakeup at every corner from both sense-capacitor starts prints ``t_next_us``, the sample after the wake-up, held to 40 us by ``wakeup_margin``; wakeup_mismatch holds the same figure over eight mismatch samples at ff_hot (``wakeup_mismatch``).
 
 Results
 -------

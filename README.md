@@ -65,7 +65,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: amp, bias, clkgen, comparator, tgate, tgate_lvt |
+| xschem/ | leaf cells: amp, bias, clkgen, comparator, presetgen (end of the amplifier's common-mode preset), tgate, tgate_lvt |
 | layout/ | the Magic script that draws the amp cell, its plot script and the coupling report of its extraction (`make coupling`) |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
 | benches/ | ngspice decks of every specification row, and their shared includes |
