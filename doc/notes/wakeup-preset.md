@@ -28,9 +28,9 @@ A preset can only be exact if it knows the balance levels, which change with cor
 
 The preset now ends early in reset and the common-mode loops settle by refresh while the integrators are still held. A new cell, presetgen, drives the amplifier's hold pins. pd sets it, and it clears at the second falling clk edge after pd falls (two copies of the clkgen hold flip-flop in a chain). From then on the loops run at their running levels for the rest of reset. To keep the amplifier out of open loop in that time, integrator 1 joins o2p to o2n and integrator 2 joins o1p to o1n while hold is high, so the differential mode stays shorted while the common mode is free. A reset by rst alone no longer presets the loops, which are already settled then.
 
-The preset still does its job through power-down and the first two periods. With the sense capacitors started at vdda, the charge they push into ibn and ibp holds vcm2ref 108 mV high one period after pd falls at ss_cold, and it is settled a period later. A first version that released the preset at the first falling clk edge therefore gave 49 mV on the o2 common mode at the first valid sample (wakeup at ss_cold, start at vdda, reset of four periods).
+The preset still does its job through power-down and the first two periods. With the sense capacitors started at vdda, the charge they push into ibn and ibp holds vcm2ref 108 mV high one period after pd falls at ss_cold, and it is settled a period later (scratch copy of the wakeup deck, commit 30f81b5, extracted amplifier). A first version that released the preset at the first falling clk edge (commit 30f81b5) therefore gave 49 mV on the o2 common mode at the first valid sample (wakeup at ss_cold, start at vdda, reset of four periods, extracted amplifier).
 
-The joining switches were first transmission gates of the tgate cell. Their junctions on o1 and o2 raised amp_ac's operating-point error at ss_cold and 1.024 MHz from 8.93 to 10.74 mV (extracted amplifier, base commit d0b5be9 against the gates). A W=1 NMOS holds the amplifier's offset current just as well and gives 8.97 mV.
+The joining switches were first transmission gates of the tgate cell. Their junctions on o1 and o2 raised amp_ac's operating-point error at ss_cold and 1.024 MHz from 8.93 mV (commit d0b5be9) to 10.74 mV (commit 032c71e), both on the extracted amplifier. With a W=1 NMOS in their place it is 8.97 mV, and the wake-up figures below are the same as with the gates.
 
 Reset is now five periods at 256 kHz instead of six. With the release at the second edge the loops get four periods before hold falls, and at ss_cold, where the refresh takes out about 45% of the error a period, the o2 common mode is within 4.1 mV at the first valid sample. The sequencer's count at 1.024 MHz (24 periods) is left as it is, and so are the other benches, which keep six periods at 256 kHz.
 
