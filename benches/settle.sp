@@ -13,13 +13,17 @@ alterparam fast = 1
 alterparam phase_one = 1
 alterparam vin = 0.75
 alterparam stretch = 0
+* The figure is read 16 periods or more after reset, in steady state, so a
+* six-period reset serves as well as the sequencer's 24 at this speed and
+* saves a quarter of the CPU (tt: 0.0105% against 0.0102%, same phase)
+alterparam reset_periods = 6
 * The stretch source's corners sit beyond this record, so that the rerun,
 * whose corners come only at the chosen phase, takes the same time steps up
 * to it and the loop follows the same path there
 alterparam stretch_phase = 1000
 reset
 
-* running record after the 24-period reset
+* running record after reset
 let first_phase = 16
 let phases = 40
 let t_run = t_first + (phases - 1)*period
