@@ -1,6 +1,6 @@
 dac_charge: charge drawn from refp at each change of bit, whole modulator at zero input
 .param vdd=1.8 vddd=1.8
-.param fs=256k period={1/fs} edge=2n t_pd=2u reset_periods=6 fast=0 tmax=50n
+.param fs=256k period={1/fs} edge=2n t_pd=2u reset_periods=5 fast=0 tmax=50n
 .param periods=24
 .param t_rst={t_pd+reset_periods*period+period/4}
 .param t_stop={t_pd+(reset_periods+periods+0.5)*period}

@@ -1,6 +1,6 @@
 hold_release: whole modulator, rst released at eight points of one clock period
 .param vdd=1.8 vddd=1.8
-.param fs=256k reset_periods=6 t_pd=2u fast=0 rst_step=0
+.param fs=256k reset_periods=5 t_pd=2u fast=0 rst_step=0
 .param period={1/fs} edge=2n tmax=50n
 .param t_rst={t_pd+reset_periods*period+rst_step*period/8}
 .csparam period={period} t_pd={t_pd} reset_periods={reset_periods} tmax={tmax} vddd={vddd}

@@ -1,6 +1,6 @@
 power: average power of the running modulator from every supply and reference, 256 kHz
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=40 reset_periods=6 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
+.param fs=256k periods=40 reset_periods=5 t_pd=2u vin_start=0.3 vin_stop=0.3 fast=0
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .save v(vdda) v(vddd) v(refp) v(refn) v(vcm) v(inp) v(inn) i(Vdda) i(Vddd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vinp) i(Vinn)

@@ -1,6 +1,6 @@
 powerdown: current from every supply, reference and input pin with pd high and the clock stopped
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=2 reset_periods=6 t_pd=1 vin_start=0 vin_stop=0 fast=0
+.param fs=256k periods=2 reset_periods=5 t_pd=1 vin_start=0 vin_stop=0 fast=0
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .save i(Vdda) i(Vddd) i(Vrefp) i(Vrefn) i(Vvcm) i(Vinp) i(Vinn) i(Vclk) i(Vpd) i(Vrst) i(Vfast)
