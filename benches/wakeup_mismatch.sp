@@ -7,7 +7,7 @@ wakeup_mismatch: power-down release to the first valid sample under mismatch, CM
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .ic v(xmod.cm1)={vdd} v(xmod.cm2)={vdd}
-.save v(pd) v(clk) v(rst) v(bit) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
+.save v(pd) v(clk) v(rst) v(bit) v(xmod.vcmi) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
 + @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
 .tran 10n {t_stop} 0 {tmax}
 
@@ -17,8 +17,9 @@ set wr_singlescale
 set wr_vecnames
 run
 let ibias = @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] + @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
+let vcmi = v(xmod.vcmi)
 let cm1 = (v(xmod.o1p) + v(xmod.o1n))/2
 let cm2 = (v(xmod.o2p) + v(xmod.o2n))/2
-wrdata wakeup.txt v(pd) v(clk) v(rst) v(bit) ibias cm1 cm2
+wrdata wakeup.txt v(pd) v(clk) v(rst) v(bit) ibias vcmi cm1 cm2
 .endc
 .end

@@ -42,7 +42,7 @@ DC_SKIP = 16
 IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 RECOVERY_TOLERANCE = 0.01
-MONITOR_DEFAULTS = {"ibias": "v(ibias_mon)", "cm1": "v(cm1)", "cm2": "v(cm2)"}
+MONITOR_DEFAULTS = {"ibias": "v(ibias_mon)", "vcmi": "v(vcmi)", "cm1": "v(cm1)", "cm2": "v(cm2)"}
 
 
 class Record:
@@ -283,16 +283,20 @@ def run_wakeup(args, vdd):
 
     settled_level = {
         name: float(np.mean(record.samples[name][-SETTLE_SAMPLES:]))
-        for name in ("ibias", "cm1", "cm2")
+        for name in MONITOR_DEFAULTS
     }
-    if settled_level["ibias"] == 0:
-        raise ValueError(f"{args.file}: settled ibias monitor is 0 V")
+    # the bias block's current and its vcmi output are both held to 1%
+    for name in ("ibias", "vcmi"):
+        if settled_level[name] == 0:
+            raise ValueError(f"{args.file}: settled {name} monitor is 0")
     ibias_error = record.samples["ibias"] / settled_level["ibias"] - 1
+    vcmi_error = record.samples["vcmi"] / settled_level["vcmi"] - 1
     cm1_error = record.samples["cm1"] - settled_level["cm1"]
     cm2_error = record.samples["cm2"] - settled_level["cm2"]
 
     inside = (
         (np.abs(ibias_error) <= IBIAS_TOLERANCE)
+        & (np.abs(vcmi_error) <= IBIAS_TOLERANCE)
         & (np.abs(cm1_error) <= CM_TOLERANCE)
         & (np.abs(cm2_error) <= CM_TOLERANCE)
     )
@@ -315,6 +319,7 @@ def run_wakeup(args, vdd):
         ("cm1_error_first_mv", 1000 * cm1_error[0]),
         ("cm2_error_first_mv", 1000 * cm2_error[0]),
         ("ibias_error_first_pct", 100 * ibias_error[0]),
+        ("vcmi_error_first_pct", 100 * vcmi_error[0]),
         ("cm1_settled_spread_mv", 1000 * float(np.max(np.abs(cm1_error[tail])))),
         ("cm2_settled_spread_mv", 1000 * float(np.max(np.abs(cm2_error[tail])))),
     ]
@@ -349,7 +354,7 @@ def monitor_columns(text):
         key, value = key.strip(), value.strip()
         if not separator or key not in MONITOR_DEFAULTS or not value:
             raise ValueError(
-                f"bad --columns entry {item!r}, expected ibias=NAME, cm1=NAME or cm2=NAME"
+                f"bad --columns entry {item!r}, expected ibias=NAME, vcmi=NAME, cm1=NAME or cm2=NAME"
             )
         columns[key] = value
     return columns
@@ -415,8 +420,8 @@ def parser():
     wakeup = mode("wakeup", "power-down release to the sample from which every monitor stays settled")
     wakeup.add_argument(
         "--columns",
-        metavar="ibias=NAME,cm1=NAME,cm2=NAME",
-        help="monitor columns (default v(ibias_mon), v(cm1), v(cm2))",
+        metavar="ibias=NAME,vcmi=NAME,cm1=NAME,cm2=NAME",
+        help="monitor columns (default v(ibias_mon), v(vcmi), v(cm1), v(cm2))",
     )
 
     tone = mode("tone", "in-band SNDR and noise floor of a sine record")

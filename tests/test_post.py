@@ -515,22 +515,24 @@ PD_CYCLE = 2
 RESET_CYCLES = 6
 
 
-def wakeup_record(tmp_path, late=None, valid=24, names=None, ibias=0.05, cm1=0.020, cm2=-0.015, cm2_trace=None):
-    """Monitors start off by the given errors and settle at valid samples 3, 5 and 7.
+def wakeup_record(tmp_path, late=None, valid=24, names=None, ibias=0.05, vcmi=0.0, cm1=0.020, cm2=-0.015,
+                  cm2_trace=None):
+    """Monitors start off by the given errors and settle at valid samples 3, 4, 5 and 7.
 
     late names the monitor that settles last, at sample 7. cm2_trace, when
     given, replaces the cm2 monitor of the valid samples (V from 0.9 V).
     """
-    order = {"ibias": 3, "cm1": 5, "cm2": 7}
+    order = {"ibias": 3, "vcmi": 4, "cm1": 5, "cm2": 7}
     if late:
         order[late], order["cm2"] = order["cm2"], order[late]
     total = RESET_CYCLES + valid
     cycles = modulator_cycles([1, -1] * (valid // 2), reset_cycles=RESET_CYCLES)
     cycles["pd"] = np.where(np.arange(total) < PD_CYCLE, VDD, 0.0)
-    settled = np.arange(total) >= RESET_CYCLES + np.array([[order["ibias"]], [order["cm1"]], [order["cm2"]]])
+    settled = np.arange(total) >= RESET_CYCLES + np.array([[order[name]] for name in ("ibias", "vcmi", "cm1", "cm2")])
     cycles["ibias_mon"] = np.where(settled[0], 0.5, 0.5 * (1 + ibias))
-    cycles["cm1"] = np.where(settled[1], 0.9, 0.9 + cm1)
-    cycles["cm2"] = np.where(settled[2], 0.9, 0.9 + cm2)
+    cycles["vcmi"] = np.where(settled[1], 0.5, 0.5 * (1 + vcmi))
+    cycles["cm1"] = np.where(settled[2], 0.9, 0.9 + cm1)
+    cycles["cm2"] = np.where(settled[3], 0.9, 0.9 + cm2)
     if cm2_trace is not None:
         cycles["cm2"][RESET_CYCLES:] = 0.9 + np.asarray(cm2_trace)
     return write_record(tmp_path / "wake.txt", cycles, names=names)
@@ -541,13 +543,13 @@ def wake_time(sample):
     return 1e6 * (((RESET_CYCLES + sample + 0.5) - PD_CYCLE) * PERIOD - EDGE / 2 - 10e-9)
 
 
-@pytest.mark.parametrize("late", ["ibias", "cm1", "cm2"])
+@pytest.mark.parametrize("late", ["ibias", "vcmi", "cm1", "cm2"])
 def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
-    code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, late))
+    code, values, err = run(capsys, "wakeup", wakeup_record(tmp_path, late, vcmi=-0.03))
     assert code == 0, err
     assert values == pytest.approx(
         {"t_wake_us": wake_time(7), "t_next_us": wake_time(8), "wake_sample": 7, "cm1_error_first_mv": 20.0,
-         "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0,
+         "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0, "vcmi_error_first_pct": -3.0,
          "cm1_settled_spread_mv": 0.0, "cm2_settled_spread_mv": 0.0},
         rel=1e-5, abs=1e-9,
     )
@@ -558,6 +560,8 @@ def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
     [
         ({"ibias": 0.008, "cm1": 0.0, "cm2": 0.0}, 0),
         ({"ibias": -0.012, "cm1": 0.0, "cm2": 0.0}, 3),
+        ({"ibias": 0.0, "vcmi": 0.008, "cm1": 0.0, "cm2": 0.0}, 0),
+        ({"ibias": 0.0, "vcmi": -0.012, "cm1": 0.0, "cm2": 0.0}, 4),
         ({"ibias": 0.0, "cm1": -0.008, "cm2": 0.0}, 0),
         ({"ibias": 0.0, "cm1": 0.012, "cm2": 0.0}, 5),
         ({"ibias": 0.0, "cm1": 0.0, "cm2": 0.008}, 0),
