@@ -1,6 +1,6 @@
 # lightshare modulator: netlists, main job and checks
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := amp bias clkgen comparator tgate tgate_lvt
+CELLS := amp bias clkgen comparator tgate tgate_lvt tgate_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
