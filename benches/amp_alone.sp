@@ -7,6 +7,7 @@ amp_alone: two-stage loop margin of the drawn amplifier, loaded as in phase 1
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/tgate.spice
 .include $ROOT/build/xschem/tgate_lvt.spice
+.include $ROOT/build/xschem/tgate_out.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 

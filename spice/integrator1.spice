@@ -28,8 +28,19 @@ Xan s1n ainn p1 p1b vdda vssa tgate
 * integrating capacitors, 20 pF each; the output plate floats in phase 2
 XCi1p s1p x1p sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85 MF=1
 XCi1n s1n x1n sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85 MF=1
-Xop x1p o2p p1 p1b vdda vssa tgate
-Xon x1n o2n p1 p1b vdda vssa tgate
+* o2 reaches 0.27 to 1.14 V when a bit change kicks the summing nodes, so the
+* output switches are the wide low-threshold tgate_out
+Xop x1p o2p p1 p1b vdda vssa tgate_out
+Xon x1n o2n p1 p1b vdda vssa tgate_out
+
+* MIM bottom plates (metal 3, pin c1) to substrate. Metal 3 overlaps the
+* capm plate by 0.14 um a side; 12.37 aF/um2 and 40.99 aF/um are the metal 3
+* to substrate area and perimeter figures of Magic's sky130A.tech (extract
+* section), with no other layer under the plate
+Cbs1p b1p vssa 17.7f
+Cbs1n b1n vssa 17.7f
+Cbi1p x1p vssa 140.4f
+Cbi1n x1n vssa 140.4f
 
 * wire loads
 Cwb1p b1p vssa 8f

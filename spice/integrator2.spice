@@ -6,9 +6,10 @@
 * They move on p1e, which rises only after the comparator has decided on x2
 * (cclk follows p1d) and falls with p1d: through s2 their step at the start
 * of phase 1 moved x2 by tens of mV while the comparator decided, as a
-* hysteresis that followed the previous bit
-Xbop o2p b2p p1e p1eb vdda vssa tgate
-Xbon o2n b2n p1e p1eb vdda vssa tgate
+* hysteresis that followed the previous bit. They pass o2 over its whole
+* kicked range (0.27 to 1.14 V), so they are tgate_out as in integrator 1
+Xbop o2p b2p p1e p1eb vdda vssa tgate_out
+Xbon o2n b2n p1e p1eb vdda vssa tgate_out
 Xbsh b2p b2n p2d p2db vdda vssa tgate
 
 * sampling capacitors, 400 fF each
@@ -39,6 +40,14 @@ XCi2p s2p x2p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCi2n s2n x2n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 Xop x2p o1p p2 p2b vdda vssa tgate
 Xon x2n o1n p2 p2b vdda vssa tgate
+
+* MIM bottom plates (metal 3, pin c1) to substrate, figures as in integrator 1
+Cbs2p b2p vssa 4.9f
+Cbs2n b2n vssa 4.9f
+Cbf2p f2p vssa 1.0f
+Cbf2n f2n vssa 1.0f
+Cbi2p x2p vssa 9.9f
+Cbi2n x2n vssa 9.9f
 
 * wire loads
 Cwb2p b2p vssa 5f
