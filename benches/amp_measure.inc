@@ -1,7 +1,8 @@
 * settled transient, ties, operating-point check and Tian loop gains at both
-* speed settings; the deck sets $configs (1 two-stage, 2 one-stage), $loops
-* (1 differential, 2 first-stage CM, 3 second-stage CM) and $report (1 gain
-* and headroom, 2 margins); the worse setting is printed under the row name
+* speed settings; the deck sets $configs (1 two-stage, 2 one-stage, 3
+* two-stage at the differential input $vin_high), $loops (1 differential, 2
+* first-stage CM, 3 second-stage CM) and $report (1 gain and headroom, 2
+* margins); the worse setting and input are printed under the row name
 .control
 set num_threads=1
 set gain_two_worst = 1e9
@@ -12,9 +13,21 @@ set pm_cm2_worst = 1e9
 set vsd_worst = 1e9
 set sum_worst = 1e9
 set op_worst = 0
+set pm_two_high = 1e9
+set pm_cm1_high = 1e9
+set pm_cm2_high = 1e9
 
 foreach setting 0 1
-  foreach config $configs
+  foreach case $configs
+    * case 3 is the two-stage configuration with a large integrator 1 state,
+    * where the output switches pass o2 at its highest
+    if $case = 3
+      set config = 1
+      alterparam vin = $vin_high
+    else
+      set config = $case
+      alterparam vin = 0
+    end
     alterparam fast = $setting
     if $config = 1
       alterparam phase_one = 1
@@ -214,7 +227,7 @@ foreach setting 0 1
     * if source stepping lands far from the transient, gmin stepping is tried
     * instead, and the op figure printed is the retry's
     if op_error_mv > 30
-      echo "op_retry_{$config}_{$setting}_mv = $&op_error_mv"
+      echo "op_retry_{$case}_{$setting}_mv = $&op_error_mv"
       option gminsteps=1
       op
       let op_error = abs(v(ainp) - {$tran_plot}.v_ainp)
@@ -229,7 +242,7 @@ foreach setting 0 1
       let op_error = max(op_error, abs(v(xint1.x1p) - {$tran_plot}.v_x1p))
       let op_error_mv = op_error*1000
     end
-    echo "op_error_{$config}_{$setting}_mv = $&op_error_mv"
+    echo "op_error_{$case}_{$setting}_mv = $&op_error_mv"
     if op_error_mv > $op_worst
       set op_worst = "$&op_error_mv"
     end
@@ -238,8 +251,13 @@ foreach setting 0 1
     if $config = 1
       let vsd = {$tran_plot}.tail_vsd
       let smin = {$tran_plot}.sum_min
-      echo "tail_vsd_{$setting}_v = $&vsd"
-      echo "sum_min_{$setting}_v = $&smin"
+      if $case = 3
+        echo "tail_vsd_high_{$setting}_v = $&vsd"
+        echo "sum_min_high_{$setting}_v = $&smin"
+      else
+        echo "tail_vsd_{$setting}_v = $&vsd"
+        echo "sum_min_{$setting}_v = $&smin"
+      end
       if vsd < $vsd_worst
         set vsd_worst = "$&vsd"
       end
@@ -249,12 +267,21 @@ foreach setting 0 1
     end
 
     * Tian probes, one loop at a time
+    * The one-stage configuration has no second-stage CM loop. Its list is
+    * built here rather than skipped with continue, because a continue on the
+    * last pass of an inner foreach also ends the foreach around it, which
+    * dropped every case after the one-stage one.
+    set case_loops = ( )
     foreach loop $loops
-      if $config = 2
-        if $loop = 3
-          continue
+      if $config = 1
+        set case_loops = ( $case_loops $loop )
+      else
+        if $loop < 3
+          set case_loops = ( $case_loops $loop )
         end
       end
+    end
+    foreach loop $case_loops
       foreach injection 1 2
         alter @vdmp[acmag] = 0
         alter @vdmn[acmag] = 0
@@ -314,12 +341,33 @@ foreach setting 0 1
       * more than 180 degrees of margin and a lag past -180 as negative
       let pm = 180 + phase_cross - 360*floor((phase_cross + 270)/360)
       let f_mhz = f_cross/1e6
-      echo "loop_{$config}_{$loop}_{$setting}_f_mhz = $&f_mhz"
-      echo "loop_{$config}_{$loop}_{$setting}_pm_deg = $&pm"
+      echo "loop_{$case}_{$loop}_{$setting}_f_mhz = $&f_mhz"
+      echo "loop_{$case}_{$loop}_{$setting}_pm_deg = $&pm"
+      if $case = 3
+        if $loop = 1
+          if pm < $pm_two_high
+            set pm_two_high = "$&pm"
+          end
+        end
+        if $loop = 2
+          if pm < $pm_cm1_high
+            set pm_cm1_high = "$&pm"
+          end
+        end
+        if $loop = 3
+          if pm < $pm_cm2_high
+            set pm_cm2_high = "$&pm"
+          end
+        end
+      end
       if $config = 1
         if $loop = 1
           let gain_db = 20*log10({$voltage_plot}.gain[0])
-          echo "gain_two_stage_{$setting}_db = $&gain_db"
+          if $case = 3
+            echo "gain_two_stage_high_{$setting}_db = $&gain_db"
+          else
+            echo "gain_two_stage_{$setting}_db = $&gain_db"
+          end
           if gain_db < $gain_two_worst
             set gain_two_worst = "$&gain_db"
           end
@@ -358,5 +406,10 @@ else
   echo "pm_one_stage_deg = $pm_one_worst"
   echo "pm_cm_first_deg = $pm_cm1_worst"
   echo "pm_cm_second_deg = $pm_cm2_worst"
+end
+if $pm_two_high < 1e9
+  echo "pm_two_stage_high_deg = $pm_two_high"
+  echo "pm_cm_first_high_deg = $pm_cm1_high"
+  echo "pm_cm_second_high_deg = $pm_cm2_high"
 end
 .endc
