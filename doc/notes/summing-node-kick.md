@@ -12,7 +12,11 @@ mod_dc_high, extracted amplifier, tgate_out and MIM bottom plates, 300 periods:
 
 | corner | lowest ainp or ainn | lowest tail Vsd |
 |---|---|---|
+| tt | 17.2 mV | 0.599 V |
 | ss_cold | -16.7 mV | 0.436 V |
+| ff_hot | 71.5 mV | 0.809 V |
+
+These are the runs named in notes/o2-switch-band.md (commit 34a9f37). amp_loop's transient at 0.75 FS, eight running periods, gives 12.5 mV at ss_cold and 97.6 mV at ff_hot (sum_min_high_0_v).
 
 ## Not fixed
 
