@@ -1,6 +1,6 @@
 * settled transient, ties, operating-point check and Tian loop gains at both
 * speed settings; the deck sets $configs (1 two-stage, 2 one-stage, 3
-* two-stage at the differential input $vin_high), $loops (1 differential, 2
+* two-stage at the differential input $vin_high, 256 kHz), $loops (1 differential, 2
 * first-stage CM, 3 second-stage CM) and $report (1 gain and headroom, 2
 * margins); the worse setting and input are printed under the row name
 .control
@@ -18,7 +18,20 @@ set pm_cm1_high = 1e9
 set pm_cm2_high = 1e9
 
 foreach setting 0 1
+  * Case 3 runs at 256 kHz only, to save CPU. At 1.024 MHz it gave 84.0 deg
+  * (ss_cold) and 76.6 deg (ff_hot) of two-stage margin, 17 to 23 deg above
+  * its 256 kHz figures.
+  set setting_cases = ( )
   foreach case $configs
+    if $case = 3
+      if $setting = 0
+        set setting_cases = ( $setting_cases $case )
+      end
+    else
+      set setting_cases = ( $setting_cases $case )
+    end
+  end
+  foreach case $setting_cases
     * case 3 is the two-stage configuration with a large integrator 1 state,
     * where the output switches pass o2 at its highest
     if $case = 3

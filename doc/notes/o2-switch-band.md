@@ -41,6 +41,17 @@ amp_loop now runs the two-stage configuration a second time at 0.75 FS (case 3),
 
 These are the 256 kHz figures, the worse setting at both inputs, from amp_loop on commit 732e408 (extracted amplifier). The CI run of commit 981e797 gave 61.0 deg at ss_cold and 60.8 deg at ff_hot with the plain tgate and no bottom plates. At 1.024 MHz the large input gave 84.0 deg (ss_cold) and 76.6 deg (ff_hot), so case 3 runs at 256 kHz only.
 
+The other benches that the wider gates could move, on the same netlists (extracted amplifier, `signoff sim`):
+
+| bench, corner | figure | before | after |
+|---|---|---|---|
+| settle, ss_cold | int1_error_pct | 0.0100 % (CI run of 981e797) | 0.0216 % (phase 33, step 155.8 mV, x2 carried -7.5 mV) |
+| settle, ff_hot | int1_error_pct | 0.0087 % (CI run of 981e797) | 0.0084 % (phase 35, step 154.6 mV, x2 carried -18.4 mV) |
+| clkgen, ss_cold | gap_min_ns, gap_max_ns, p1e_after_cclk_ns | 12.93 ns gap max, 14.78 ns (CI) | 11.80, 12.86, 15.11 ns |
+| powerdown, ff_hot | i_total_ua | 0.0048 uA (CI) | 0.0048 uA |
+
+The settle error at ss_cold doubled (15.6 uV to 33.6 uV on a 156 mV step) and still has more than twice its margin. The settle runs took 1,028 s (ss_cold) and 965 s (ff_hot) of CPU.
+
 ## Still open
 
 The same kick takes the summing nodes outside the tgate band (s1n to about 0.96 V in the scratch record) and below 0 V (notes/summing-node-kick.md). In phase 2, o1 reaches 0.74 V at ss_cold in the same record, above the 0.7 V top of the tgate band, which is 1.5 kOhm there; integrator 2's output switches (Xop, Xon in integrator 2) pass it and are still the plain tgate.
