@@ -49,6 +49,8 @@ The other benches that the wider gates could move, on the same netlists (extract
 | settle, ff_hot | int1_error_pct | 0.0087 % (CI run of 981e797) | 0.0084 % (phase 35, step 154.6 mV, x2 carried -18.4 mV) |
 | clkgen, ss_cold | gap_min_ns, gap_max_ns, p1e_after_cclk_ns | 12.93 ns gap max, 14.78 ns (CI) | 11.80, 12.86, 15.11 ns |
 | powerdown, ff_hot | i_total_ua | 0.0048 uA (CI) | 0.0048 uA |
+| clkgen, ff_hot | gap_min_ns, gap_max_ns, p1e_after_cclk_ns | 8.43 ns gap min, 9.60 ns (CI) | 8.47, 9.07, 9.51 ns |
+| amp_alone (signoff/amp.toml), ss_cold / ff_hot | pm_two_stage_deg | 60.6 to 61.1 deg (CI) | 61.43 / 59.93 deg |
 
 The settle error at ss_cold doubled (15.6 uV to 33.6 uV on a 156 mV step) and still has more than twice its margin. The settle runs took 1,028 s (ss_cold) and 965 s (ff_hot) of CPU.
 
