@@ -76,9 +76,9 @@ Rfast fast_src fast 100
 * the amplifier and its loads, with the wiring between the blocks
 Xbias vdda 0 pd fast ibp ibn vcmi bias
 Xamp vdda 0 ampinp ampinn o1p o1n o2p o2n p1 p1b p2 p2b hold holdb ibp ibn cm1s cm1g cm2s cm2g amp
-Xint1 vdda 0 inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator1
 * p1e is p1d here: this bench has no comparator to wait for
+Xint1 vdda 0 inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
++ p1 p1b p1d p1db p1d p1db p2 p2b p2d p2db hold holdb integrator1
 Xint2 vdda 0 vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
 + p1 p1b p1d p1db p1d p1db p2 p2b p2d p2db hold holdb integrator2
 Cwap ainp 0 10f

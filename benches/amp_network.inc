@@ -53,7 +53,7 @@ Xbias vdda 0 pd fast ibp ibn vcmi bias
 Xclk vddd 0 clk pd rst p1 p1b p1d p1db p2 p2b p2d p2db cclk hold holdb p1e p1eb clkgen
 Xamp vdda 0 ampinp ampinn o1p o1n o2p o2n p1 p1b p2 p2b hold holdb ibp ibn cm1s cm1g cm2s cm2g amp
 Xint1 vdda 0 inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator1
++ p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb integrator1
 Xint2 vdda 0 vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
 + p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb integrator2
 Xcmp vddd 0 x2p x2n cclk hold bit bitb comparator

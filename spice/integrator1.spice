@@ -1,15 +1,18 @@
 * integrator 1: input and DAC sampling into Ci1, closed by the two-stage amplifier in phase 1
 .subckt integrator1 vdda vssa inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb
++ p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb
 
 * DAC select, bit high puts refp on the positive side
 Xdac vdda vssa bit bitb refp refn dacp dacn dac_select
 
-* bottom plates: input in phase 2, DAC in phase 1
+* bottom plates: input in phase 2, DAC in phase 1. The DAC side closes on
+* p1e, after the comparator has decided, so that at a bit change the plate
+* makes one step to the new reference instead of a step to the old one and
+* 0.8 V back, which pulled the summing node below 0 V near full scale
 Xbip inp b1p p2d p2db vdda vssa tgate_lvt
 Xbin inn b1n p2d p2db vdda vssa tgate_lvt
-Xbdp dacp b1p p1d p1db vdda vssa tgate_lvt
-Xbdn dacn b1n p1d p1db vdda vssa tgate_lvt
+Xbdp dacp b1p p1e p1eb vdda vssa tgate_lvt
+Xbdn dacn b1n p1e p1eb vdda vssa tgate_lvt
 
 * sampling capacitors, 2 pF each
 XCs1p s1p b1p sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1

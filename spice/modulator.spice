@@ -12,7 +12,7 @@ Xpre vddd vssd clk pd preset presetb presetgen
 Xamp vdda vssa ainp ainn o1p o1n o2p o2n p1 p1b p2 p2b preset presetb ibp ibn cm1 cm1 cm2 cm2 amp
 
 Xint1 vdda vssa inp inn refp refn vcmi bit bitb ainp ainn o2p o2n dacp dacn
-+ p1 p1b p1d p1db p2 p2b p2d p2db hold holdb integrator1
++ p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb integrator1
 Xint2 vdda vssa vcm vcmi o2p o2n o1p o1n ainp ainn x2p x2n dacp dacn
 + p1 p1b p1d p1db p1e p1eb p2 p2b p2d p2db hold holdb integrator2
 
