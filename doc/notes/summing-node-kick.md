@@ -31,4 +31,4 @@ The same change gave settle 0.0173% at ss_cold (phase 34, 155.8 mV step, -25.5 m
 
 ## Options weighed first
 
-Moving integrator 1's DAC switches (Xbdp, Xbdn) from p1d to p1e would take the plate from the input straight to the new reference. That removes the double step, but the single step near full scale is still 0.4 V plus half the input (0.75 V at 0.87 FS), so on its own it gains only about 30 mV. It also needs a p1e pin on integrator1 and changes the phase-1 timing of every bench. A higher vcmi or a larger o2 load would lift the floor directly, but vcmi is set in the bias block, and more load costs two-stage margin. The p1e move was tried first, because it needs no change in the bias block and costs no margin.
+Moving integrator 1's DAC switches (Xbdp, Xbdn) from p1d to p1e would take the plate from the input straight to the new reference. That removes the double step, but the single step near full scale is still 0.4 V plus half the input (0.75 V at 0.87 FS), and a hand estimate put the gain at only about 30 mV. The run above gave 69 mV. It also needs a p1e pin on integrator1 and changes the phase-1 timing of every bench. A higher vcmi or a larger o2 load would lift the floor directly, but vcmi is set in the bias block, and more load costs two-stage margin. The p1e move was tried first, because it needs no change in the bias block and costs no margin.
