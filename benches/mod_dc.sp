@@ -1,6 +1,8 @@
 mod_dc: whole modulator at a DC input of 0.2937 V (36.71% of full scale, off the 1/8192 grid of the sinc-squared average), 256 kHz
 .param vdd=1.8 vddd=1.8
-.param fs=256k periods=300 reset_periods=5 t_pd=2u vin_start=0.2937 vin_stop=0.2937 fast=0
+* five periods of reset, the 16 samples of the loop's start that the post
+* script leaves out, then 264 samples, which hold ten sinc-squared windows
+.param fs=256k periods=285 reset_periods=5 t_pd=2u vin_start=0.2937 vin_stop=0.2937 fast=0
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .include $ROOT/benches/modulator_record.inc

@@ -1,7 +1,9 @@
 mod_dc_high: whole modulator at a DC input of 0.6937 V (86.7% of full scale), 256 kHz, with the o2 peak, summing-node floor and tail headroom
 .param vdd=1.8 vddd=1.8
 * 0.6937 V is 0.867125 FS, off the grid of the 256-sample average
-.param fs=256k periods=300 reset_periods=6 t_pd=2u vin_start=0.6937 vin_stop=0.6937 fast=0
+* five periods of reset, the 16 samples of the loop's start that the post
+* script leaves out, then 264 samples, which hold ten sinc-squared windows
+.param fs=256k periods=285 reset_periods=5 t_pd=2u vin_start=0.6937 vin_stop=0.6937 fast=0
 .include $ROOT/benches/modulator_sources.inc
 .include $ROOT/benches/input_ramp.inc
 .include $ROOT/benches/modulator_record.inc
