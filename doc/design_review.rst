@@ -102,6 +102,41 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - high
      - The preset clamped outputs and CMFB nodes to levels at which the stages do not balance, so the sense capacitors lost charge when hold fell. The preset now ends at the second falling clk edge after pd (new cell presetgen), the loops settle by refresh while the integrators are held, and the integrators join o1p to o1n and o2p to o2n in reset. Reset is five periods at 256 kHz instead of six (notes/wakeup-preset.md).
      - wakeup at every corner from both sense-capacitor starts prints ``t_next_us``, the sample after the wake-up, held to 40 us by ``wakeup_margin``; wakeup_mismatch holds the same figure over eight mismatch samples at ff_hot (``wakeup_mismatch``).
+   * - E2
+     - The switches that pass o2 (Xop in integrator 1, Xbop in integrator 2) see 0.71 to 0.82 V, where the plain gate reaches 1.5 to 4.4 kOhm at ss_cold, while ``loop_switch_ron`` read 0.45 to 0.7 V. The integrators left out the MIM bottom-plate capacitance.
+     - high
+     - Every switch that passes o1 or o2 inside a loop is tgate_out, a wide low-threshold gate (notes/o2-switch-band.md). Every MIM has its bottom-plate capacitance from Magic's extraction figures for metal 3 (notes/mim-bottom-plate.md).
+     - ``loop_switch_ron`` reads tgate over 0.45 to 0.7 V and tgate_out over 0.2 to 1.3 V; mod_dc_high prints the o2 peak and trough, held inside that band by ``o2_within_switch_band`` and ``o2_above_switch_band``; amp_loop also runs the two-stage loop at 0.75 FS.
+   * - E3
+     - mod_dc read only the last sinc-squared window, at 0.375 FS, which lies on the 1/8192 grid of the average.
+     - medium
+     - ``lightshare.post dc`` reads every window of the settled record (from 16 samples after rst) and prints the worst as ``dc_error_pct`` with the mean beside it. The DC points sit off the grid (0.2937 V, -0.3113 V at 1.024 MHz, 0.6937 V).
+     - mod_dc, mod_dc_fast and mod_dc_high at their corners; post-script tests with a record whose windows differ, early and late in the record.
+   * - E4
+     - The ramp covered +-0.3 V and no DC point sat near full scale, so the summing-node floor and the tail headroom were only seen near zero input.
+     - medium
+     - mod_ramp covers +-0.6 V. mod_dc_high runs 0.6937 V at every corner and prints the lowest summing node and tail headroom. There the summing node fell below 0 V at ss_cold, because at a bit change Cs1's bottom plate stepped to the old reference at p1d and then 0.8 V to the new one. Integrator 1's DAC switches now close on p1e, after the decision (notes/summing-node-kick.md).
+     - ``function_typical`` over +-0.6 V; ``function_high``, ``summing_node_floor_high`` and ``tail_headroom_high`` at every corner.
+   * - E5
+     - Whole-modulator records decided against the sign of x2 (28 of 293 at tt, up to 27 mV at ff_hot), because the solver stepped across the StrongARM's regeneration.
+     - high
+     - A bench-only source that drives nothing puts breakpoints 0.25 to 0.4 ns apart through every decision window, which caps the step there alone (notes/comparator-decision-steps.md). trtol 1 was measured as the other way and costs about twice the CPU.
+     - Every whole-modulator bench prints ``decisions_against_x2`` (by more than 1 mV) and the largest x2 of a wrong decision, held at zero by the ``decisions_*`` rows at every corner each bench runs.
+   * - E6
+     - The SNDR script was tested on a continuous sine, not on a single-bit stream.
+     - low
+     - None needed in the script.
+     - tests/test_spectrum.py: sign(sine plus uniform dither) against its closed-form SNDR in two bands and its noise per bin.
+   * - E7
+     - settle reported 0.0775% at ff_rc_high_hot from a phase with a 5 mV step and 96 mV of carried x2.
+     - medium
+     - The first run keeps the stretch source's corners beyond its record, so the rerun follows it to the chosen phase, and the bench fails when the rerun's step differs by more than 1% or its x2 by more than 1 mV. The phase is the one with the largest carried x2 among those with a bit change and a step within 80% of the largest (notes/settle-rerun-path.md).
+     - settle at every corner prints the rerun's mismatch; settle and wakeup are in ``make crossings``.
+   * - E8
+     - A latch held at its balance point for a whole phase 1 in a long tone record: the transient has no noise to resolve it.
+     - high
+     - The fine steps run through the whole decision (E5), and the comparator carries its input-referred noise, 0.50 mV rms from .noise, as a seeded source at its input pair, one draw a period, set by the whole-modulator benches (notes/comparator-balance-noise.md).
+     - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``off_rail_*`` rows.
 
 Results
 -------
