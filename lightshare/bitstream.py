@@ -1,10 +1,17 @@
 """Reading ngspice wrdata records and sampling them on the clock."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 RAIL_MARGIN = 0.2
+# bit goes high when x2p is above x2n: the StrongARM's PMOS pair then steers
+# more of the tail into the inn side, xb wins and sets the SR latch
+# (xschem/comparator.sch, and decisions 0 to 7 of benches/comparator.sp)
+BIT_HIGH_SIGN = 1
+# a decision against the sign of x2 counts when x2 is further than this from 0
+AGAINST_MARGIN = 1e-3
 
 
 def read_wrdata(path):
@@ -156,3 +163,50 @@ def bits_from_levels(levels, vdd, times=None):
             f"{RAIL_MARGIN} V from both rails (0 and {vdd} V)"
         )
     return np.where(high, 1, -1)
+
+
+def off_rail(levels, vdd):
+    """Mask of bit levels more than RAIL_MARGIN from both rails."""
+    levels = np.asarray(levels, dtype=float)
+    return ~((np.abs(levels - vdd) <= RAIL_MARGIN) | (np.abs(levels) <= RAIL_MARGIN))
+
+
+@dataclass
+class Decisions:
+    """The comparator's decisions: its differential input where cclk rises,
+    and bit (+1 or -1) where cclk falls again at the end of phase 1."""
+
+    times: np.ndarray
+    x2: np.ndarray
+    bits: np.ndarray
+
+    def against(self, margin=AGAINST_MARGIN):
+        """Mask of decisions whose bit is against the sign of x2, with x2
+        further than margin from zero."""
+        return (np.sign(self.x2) == -BIT_HIGH_SIGN * self.bits) & (np.abs(self.x2) > margin)
+
+    def worst_against(self):
+        """Largest |x2| of a decision against its sign, 0 when there is none."""
+        wrong = self.against(0.0)
+        return float(np.max(np.abs(self.x2[wrong]))) if wrong.any() else 0.0
+
+
+def comparator_decisions(time, x2, cclk, bit, vdd, after=0.0):
+    """Decisions whose cclk rises after the given time, all on one time base.
+
+    A rising cclk edge with no falling one after it, at the end of a record,
+    is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(values, dtype=float) for values in (x2, cclk, bit)]
+    if any(values.shape != time.shape for values in arrays):
+        raise ValueError("x2, cclk and bit must have one value for each time point")
+    x2, cclk, bit = arrays
+    rises = crossing_times(time, cclk, vdd / 2, rising=True)
+    falls = crossing_times(time, cclk, vdd / 2)
+    rises = rises[rises > after]
+    ends = np.searchsorted(falls, rises, side="right")
+    rises = rises[ends < falls.size]
+    reads = falls[ends[ends < falls.size]]
+    bits = np.where(np.interp(reads, time, bit) > vdd / 2, 1, -1)
+    return Decisions(rises, np.interp(rises, time, x2), bits)

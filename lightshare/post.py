@@ -10,10 +10,13 @@ import sys
 import numpy as np
 
 from lightshare.bitstream import (
-    bits_from_levels,
+    AGAINST_MARGIN,
+    RAIL_MARGIN,
     changes_of,
+    comparator_decisions,
     crossing_times,
     find_column,
+    off_rail,
     read_wrdata,
     sample_at_falling_edges,
 )
@@ -40,6 +43,11 @@ IBIAS_TOLERANCE = 0.01
 CM_TOLERANCE = 0.010
 RECOVERY_TOLERANCE = 0.01
 MONITOR_DEFAULTS = {"ibias": "v(ibias_mon)", "cm1": "v(cm1)", "cm2": "v(cm2)"}
+
+
+# Records whose bits a mode has read, so that main() prints their bit
+# figures after the mode's own.
+READ = []
 
 
 class Record:
@@ -74,12 +82,55 @@ class Record:
             raise ValueError(f"{self.path}: {error}") from None
 
     def bits(self, vdd):
-        try:
-            bits = bits_from_levels(self.samples["bit"], vdd, times=self.times)
-        except ValueError as error:
-            raise ValueError(f"{self.path}: valid {error}") from None
+        """Valid bits as +1 or -1, split at half the supply.
+
+        A read more than RAIL_MARGIN from both rails is counted, not failed,
+        so that a row can hold the count at zero.
+        """
+        if not vdd > 2 * RAIL_MARGIN:
+            raise ValueError(f"vdd must be above {2 * RAIL_MARGIN} V, got {vdd}")
+        levels = self.samples["bit"]
+        stray = np.flatnonzero(off_rail(levels, vdd))
+        if stray.size:
+            first = int(stray[0])
+            print(f"{self.path}: {stray.size} valid bit sample(s) more than {RAIL_MARGIN} V from "
+                  f"both rails (first: valid bit sample {first}, t = {self.times[first]:.6g} s, "
+                  f"{levels[first]:.4f} V)", file=sys.stderr)
         self.check_bit_changes()
-        return bits
+        self.check_decisions()
+        self.figures = [
+            ("bit_off_rail", int(stray.size)),
+            ("decisions_against_x2", self.decisions_against),
+            ("against_x2_max_mv", self.against_max_mv),
+        ]
+        READ.append(self)
+        return np.where(levels > vdd / 2, 1, -1)
+
+    def check_decisions(self):
+        """Count the comparator's decisions against the sign of x2 by more
+        than AGAINST_MARGIN, after rst has fallen.
+
+        x2 is read at the input pair's gates, so that it holds the
+        comparator's own noise draw: a draw that outweighs x2 is the
+        device's decision, and only the solver's misses count.
+        """
+        time = self.time
+        x2 = self.column("xmod.xcmp.inp_gate") - self.column("xmod.x2n")
+        falls = crossing_times(time, self.column("rst"), self.vdd / 2)
+        after = float(falls[-1]) if falls.size else 0.0
+        decisions = comparator_decisions(time, x2, self.column("xmod.cclk"), self.column("bit"),
+                                         self.vdd, after=after)
+        if self.times.size and decisions.times.size == 0:
+            raise ValueError(f"{self.path}: cclk never rises after rst falls")
+        against = decisions.against()
+        self.decisions_against = int(against.sum())
+        self.against_max_mv = 1000 * decisions.worst_against()
+        if self.decisions_against:
+            first = int(np.flatnonzero(against)[0])
+            print(f"{self.path}: {self.decisions_against} of {decisions.times.size} decisions against "
+                  f"the sign of x2 by more than {1000 * AGAINST_MARGIN:g} mV (first at t = "
+                  f"{decisions.times[first]:.6g} s, x2 = {1000 * decisions.x2[first]:.3f} mV)",
+                  file=sys.stderr)
 
     def check_bit_changes(self):
         """Fail on a change of bit outside the decision window of its period,
@@ -426,9 +477,11 @@ RUNNERS = {
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    READ.clear()
     try:
         vdd = supply(args.vdd)
         results = RUNNERS[args.mode](args, vdd)
+        results += [figure for record in READ for figure in record.figures]
     except ValueError as error:
         print(f"lightshare.post {args.mode}: {error}", file=sys.stderr)
         return 1

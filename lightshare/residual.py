@@ -29,7 +29,14 @@ import sys
 
 import numpy as np
 
-from lightshare.bitstream import crossing_times, find_column, read_wrdata
+from lightshare.bitstream import (
+    BIT_HIGH_SIGN,
+    Decisions,
+    comparator_decisions,
+    crossing_times,
+    find_column,
+    read_wrdata,
+)
 from lightshare.spectrum import noise_dbfs
 
 DAC_LEVEL = 0.8  # refp - refn of the benches, V; full scale of the input
@@ -101,7 +108,17 @@ def analyse(states, bitstream, skip, bands=((5000, 16000),), vdd=1.8):
     pin = diff(record, "in")  # v(inp) - v(inn) after the pins' 1 kOhm
     bit_wave = find_column(record, "bit")
 
-    bits = np.where(at(rtime, bit_wave, end) > threshold, 1.0, -1.0)
+    # one decision in each period's phase 1
+    gates = find_column(data, "xmod.xcmp.inp_gate") - find_column(data, "xmod.x2n")
+    decisions = comparator_decisions(time, gates, find_column(data, "xmod.cclk"),
+                                     at(rtime, bit_wave, time), vdd, after=rst_falls[-1])
+    index = np.minimum(np.searchsorted(decisions.times, start), decisions.times.size - 1)
+    found = (decisions.times.size > 0) & (decisions.times[index] > start) & (decisions.times[index] < end)
+    if not found.all():
+        missing = start[~found][0]
+        raise ValueError(f"{states}: no rising cclk edge in the phase 1 after t = {missing:.6g} s")
+    bits = decisions.bits[index].astype(float)
+    XC = decisions.x2[index]  # the comparator's input where it decides
     dac = bits * DAC_LEVEL
     X1 = at(time, x1, start)
     X1_next = at(time, x1, after)
@@ -140,15 +157,18 @@ def analyse(states, bitstream, skip, bands=((5000, 16000),), vdd=1.8):
         ("leak2", g2),
         ("e2_rms_uv", 1e6 * e2.std()),
     ]
-    # the comparator's polarity, then the ideal loop at the fitted coefficients
-    # on the record's own sampled input
-    agree = np.mean(np.sign(X2) == bits)
-    polarity = 1.0 if agree >= 0.5 else -1.0
-    threshold_v, hysteresis_v, best = comparator_fit(polarity * X2, polarity * bits)
+    # the comparator against its input, then the ideal loop at the fitted
+    # coefficients on the record's own sampled input
+    period_decisions = Decisions(decisions.times[index], XC, decisions.bits[index])
+    agree = 1 - np.mean(period_decisions.against(0.0))
+    polarity = float(BIT_HIGH_SIGN)
+    threshold_v, hysteresis_v, best = comparator_fit(polarity * XC, polarity * bits)
     inputs = VIN[usable] / sampling_gain
     ideal = ideal_loop(inputs, a1, a2, c2, polarity, X1[1], X2[0])
     fitted = ideal_loop(inputs, a1, a2, c2, polarity, X1[1], X2[0], threshold_v, hysteresis_v)
-    results.append(("comparator_agreement_pct", 100 * max(agree, 1 - agree)))
+    results.append(("comparator_agreement_pct", 100 * agree))
+    results.append(("decisions_against_x2", int(period_decisions.against().sum())))
+    results.append(("against_x2_max_mv", 1e3 * period_decisions.worst_against()))
     results.append(("comparator_threshold_mv", 1e3 * threshold_v))
     results.append(("comparator_hysteresis_mv", 1e3 * hysteresis_v))
     results.append(("comparator_fit_agreement_pct", 100 * best))

@@ -57,7 +57,7 @@ def write(tmp_path, text):
         ("empty.txt", "empty"),
         ("header_only.txt", "header but no data rows"),
         ("garbled.txt", r"garbled.txt:5: field 2 \(v\(clk\)\) is not a number: '1.8000000Oe\+00'"),
-        ("short_row.txt", "short_row.txt:7: 5 fields, header has 6"),
+        ("short_row.txt", "short_row.txt:7: 9 fields, header has 10"),
     ],
 )
 def test_bad_case_files(case, message):

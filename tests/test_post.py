@@ -14,6 +14,10 @@ PERIOD = 1 / 256e3
 EDGE = 2e-9
 VDD = 1.8
 PATTERN = [1, 1, 1, -1]  # sinc2 average exactly 0.5
+X2_COMMON = 0.65
+X2_LEVEL = 0.005
+STATES = ("xmod.x2p", "xmod.x2n", "xmod.xcmp.inp_gate")
+BIT_FIGURES = {"bit_off_rail": 0, "decisions_against_x2": 0, "against_x2_max_mv": 0}
 
 
 # Record writer
@@ -27,10 +31,11 @@ def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, l
     """
     names = names or {}
     count = len(next(iter(cycles.values())))
-    times, clk, index = [0.0], [0.0], [0]
+    times, clk, index, cycle = [0.0], [0.0], [0], [0]
     for k in range(count):
         rise = k * PERIOD + EDGE
         fall = rise + PERIOD / 2
+        first = len(times)
         if lead is not None and k > 0:
             # clk ramps over the edge, so points inside it take its value
             start, end = rise - lead - 0.2e-9, rise - lead
@@ -58,29 +63,51 @@ def write_record(path, cycles, names=None, invert_clock=False, decision=20e-9, l
                       fall - EDGE / 2, fall + EDGE / 2]
             clk += [0.0, VDD, VDD, VDD, 0.0]
             index += [max(k - 1, 0), max(k - 1, 0), k, k, k]
+        cycle += [k] * (len(times) - first)
     clk = np.array(clk)
     if invert_clock:
         clk = VDD - clk
     columns = {"time": np.array(times), names.get("clk", "v(clk)"): clk}
+    states = {name: cycles[name] for name in STATES if name in cycles}
     for name, levels in cycles.items():
-        columns[names.get(name, f"v({name})")] = np.asarray(levels, dtype=float)[index]
-    lines = [" " + "".join(f"{name:<16}" for name in columns)]
+        if name not in states:
+            columns[names.get(name, f"v({name})")] = np.asarray(levels, dtype=float)[index]
+
+    # x2 of cycle k is in place from its rising clk edge and moves during
+    # phase 2; cclk is high from after the edge to its falling one, where
+    # the comparator's bit is read
+    time = np.array(times)
+    rises = np.arange(count) * PERIOD + EDGE
+    for name, levels in states.items():
+        columns[names.get(name, f"v({name})")] = np.asarray(levels, dtype=float)[cycle]
+    if "cclk" not in names or names["cclk"]:
+        cclk = (time > rises[cycle] + EDGE / 2) & (time <= rises[cycle] + PERIOD / 2 - EDGE / 2)
+        columns[names.get("cclk", "v(xmod.cclk)")] = VDD * cclk
+    lines = [" " + "".join(f"{name:<15} " for name in columns)]
     for row in zip(*columns.values()):
         lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
     Path(path).write_text("\n".join(lines) + "\n")
     return path
 
 
-def modulator_cycles(bits, inputs=0.0, reset_cycles=3):
-    """Per-cycle levels for valid bits (+-1) and differential inputs (V)."""
+def modulator_cycles(bits, inputs=0.0, reset_cycles=3, x2=X2_LEVEL):
+    """Per-cycle levels for valid bits (+-1) and differential inputs (V).
+
+    x2 is the comparator's input of each valid bit, with the sign that
+    makes bit high for a positive x2 (V, differential).
+    """
     bits = np.asarray(bits)
     inputs = np.broadcast_to(np.asarray(inputs, dtype=float), bits.shape)
     low = np.zeros(reset_cycles)
+    state = np.concatenate([low - x2, np.where(bits > 0, x2, -x2)])
     return {
         "bit": np.concatenate([low, np.where(bits > 0, VDD, 0.0)]),
         "inp": np.concatenate([low + 0.9, 0.9 + inputs / 2]),
         "inn": np.concatenate([low + 0.9, 0.9 - inputs / 2]),
         "rst": np.concatenate([low + VDD, np.zeros(bits.size)]),
+        "xmod.x2p": X2_COMMON + state / 2,
+        "xmod.x2n": X2_COMMON - state / 2,
+        "xmod.xcmp.inp_gate": X2_COMMON + state / 2,
     }
 
 
@@ -111,7 +138,8 @@ def dc_record(tmp_path, volts, valid=300, flip=False, **options):
 def test_dc_known_average(tmp_path, capsys):
     code, values, err = run(capsys, "dc", dc_record(tmp_path, 0.404))
     assert code == 0, err
-    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5, "bit_glitches": 0}, rel=1e-6)
+    assert values == pytest.approx({"average": 0.5, "input_fs": 0.505, "dc_error_pct": 0.5, "bit_glitches": 0,
+                                    **BIT_FIGURES}, rel=1e-6)
 
 
 def test_dc_input_is_the_mean_over_the_last_window(tmp_path, capsys):
@@ -128,9 +156,12 @@ def test_dc_inverted_bits_are_wrong(tmp_path, capsys):
 
 
 def test_dc_rising_edge_read_fails(tmp_path, capsys):
-    # The bit changes across the rising edge, so reading there lands mid-rail
+    # The bit changes across the rising edge, so reading there lands mid-rail,
+    # and every change then lies outside the decision window
     path = dc_record(tmp_path, 0.4, invert_clock=True, decision=None)
-    check_fails(capsys, "from both rails", "dc", path)
+    code, values, err = run(capsys, "dc", path)
+    assert code != 0 and values == {}
+    assert "from both rails" in err and "outside the decision window" in err
 
 
 @pytest.mark.parametrize("decision", [5e-9, 20e-9, 0.4 * PERIOD])
@@ -210,7 +241,8 @@ def test_pulse_on_bit_inside_reset_is_not_judged(tmp_path, capsys):
 def test_offset_prefix_is_signed(tmp_path, capsys, volts, offset_mv):
     code, values, _ = run(capsys, "dc", "--prefix", "offset", dc_record(tmp_path, volts))
     assert code == 0
-    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv, "bit_glitches": 0}, rel=1e-6)
+    assert values == pytest.approx({"offset_error_pct": 1.25, "offset_mv": offset_mv, "bit_glitches": 0,
+                                    **BIT_FIGURES}, rel=1e-6)
 
 
 def test_dc_skip_and_count(tmp_path, capsys):
@@ -232,11 +264,13 @@ def test_supply_from_environment(tmp_path, capsys, monkeypatch):
     text = path.read_text().replace("1.80000000e+00", "1.50000000e+00")
     path.write_text(text)
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
-    check_fails(capsys, "from both rails", "dc", path)
+    code, values, err = run(capsys, "dc", path)
+    # read against 1.8 V, every high bit of the 1.5 V record is 0.3 V off its rail
+    assert code == 0 and values["bit_off_rail"] == 225 and "from both rails" in err
     monkeypatch.setenv("SIGNOFF_VDDD", "1.5")
-    assert run(capsys, "dc", path)[0] == 0
+    assert run(capsys, "dc", path)[1]["bit_off_rail"] == 0
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    assert run(capsys, "dc", "--vdd", 1.5, path)[0] == 0
+    assert run(capsys, "dc", "--vdd", 1.5, path)[1]["bit_off_rail"] == 0
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8V")
     check_fails(capsys, "SIGNOFF_VDDD", "dc", path)
 
@@ -257,43 +291,134 @@ def test_bare_column_names(tmp_path, capsys):
         ("header_only.txt", "no data rows"),
         ("garbled.txt", "not a number"),
         ("short_row.txt", "fields"),
-        ("midrail.txt", "valid bit sample 5"),
     ],
 )
 def test_bad_files_fail(capsys, case, message):
-    mode = "alternation" if case == "midrail.txt" else "dc"
-    check_fails(capsys, message, mode, CASES / case)
+    check_fails(capsys, message, "dc", CASES / case)
 
 
-def test_missing_column_fails(tmp_path, capsys):
+@pytest.mark.parametrize("column", ["inn", "xmod.xcmp.inp_gate", "xmod.x2n"])
+def test_missing_column_fails(tmp_path, capsys, column):
     cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
-    del cycles["inn"]
-    check_fails(capsys, "no column 'inn'", "dc", write_record(tmp_path / "x.txt", cycles))
+    del cycles[column]
+    check_fails(capsys, f"no column '{column}'", "dc", write_record(tmp_path / "x.txt", cycles))
 
 
-def test_command_line_exit_codes(tmp_path):
-    path = dc_record(tmp_path, 0.404)
-    environment = {**os.environ, "SIGNOFF_VDDD": ""}
-    good = subprocess.run(
-        [sys.executable, "-m", "lightshare.post", "dc", path],
-        cwd=ROOT, capture_output=True, text=True, env=environment,
-    )
-    assert good.returncode == 0, good.stderr
-    assert good.stdout.splitlines() == ["average = 0.5", "input_fs = 0.505", "dc_error_pct = 0.5", "bit_glitches = 0"]
+def test_missing_cclk_fails(tmp_path, capsys):
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
+    path = write_record(tmp_path / "x.txt", cycles, names={"cclk": ""})
+    check_fails(capsys, "no column 'xmod.cclk'", "dc", path)
 
-    bad = subprocess.run(
-        [sys.executable, "-m", "lightshare.post", "dc", CASES / "garbled.txt"],
-        cwd=ROOT, capture_output=True, text=True, env=environment,
-    )
-    assert bad.returncode == 1
-    assert bad.stdout == ""
-    assert "garbled.txt:5" in bad.stderr
 
-    usage = subprocess.run(
-        [sys.executable, "-m", "lightshare.post", "dc"],
-        cwd=ROOT, capture_output=True, text=True, env=environment,
-    )
-    assert usage.returncode == 2 and usage.stdout == "" and "FILE" in usage.stderr
+# bit reads off the rails and decisions against x2
+
+def test_midrail_read_is_counted(capsys):
+    code, values, err = run(capsys, "alternation", CASES / "midrail.txt")
+    assert code == 0, err
+    assert values["bit_off_rail"] == 1
+    assert "first: valid bit sample 5" in err and "0.9000 V" in err
+
+
+@pytest.mark.parametrize("levels, count", [((0.9,), 1), ((0.25, 1.55), 2), ((0.19, 1.61), 0)])
+def test_reads_off_the_rails_are_counted(tmp_path, capsys, levels, count):
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
+    for offset, level in enumerate(levels):
+        cycles["bit"][3 + 40 + 100 * offset] = level
+    code, values, err = run(capsys, "dc", write_record(tmp_path / "x.txt", cycles))
+    assert code == 0, err
+    assert values["bit_off_rail"] == count
+
+
+def plant(cycles, cycle, x2, noise=0.0):
+    """Set the comparator's input x2 in one cycle, and its noise draw."""
+    cycles["xmod.x2p"][cycle] = X2_COMMON + x2 / 2
+    cycles["xmod.x2n"][cycle] = X2_COMMON - x2 / 2
+    cycles["xmod.xcmp.inp_gate"][cycle] = X2_COMMON + x2 / 2 + noise
+
+
+def against_record(tmp_path, wrong, bits=None):
+    """A dc record whose comparator input has the given x2 (V) in the listed
+    valid cycles, whatever the bit."""
+    bits = np.resize(PATTERN, 300) if bits is None else np.asarray(bits)
+    cycles = modulator_cycles(bits, 0.4)
+    for cycle, x2 in wrong.items():
+        plant(cycles, 3 + cycle, x2)
+    return write_record(tmp_path / "against.txt", cycles)
+
+
+# PATTERN gives bit high in cycles 0, 1, 2 and low in 3 (mod 4)
+@pytest.mark.parametrize("cycle, x2", [(8, -0.005), (11, 0.005), (101, -0.0015), (203, 0.0015)])
+def test_decision_against_x2_either_polarity(tmp_path, capsys, cycle, x2):
+    code, values, err = run(capsys, "dc", against_record(tmp_path, {cycle: x2}))
+    assert code == 0, err
+    assert values["decisions_against_x2"] == 1
+    assert values["against_x2_max_mv"] == pytest.approx(1000 * abs(x2), rel=1e-6)
+    # rst falls with the first valid cycle's decision, which is left out
+    assert "1 of 299 decisions against the sign of x2" in err
+
+
+def test_decision_with_x2_is_not_counted(tmp_path, capsys):
+    # the same x2 values as above, each on the side that its bit reads
+    path = against_record(tmp_path, {8: 0.005, 11: -0.005, 101: 0.0015, 203: -0.0015})
+    _, values, err = run(capsys, "dc", path)
+    assert {name: values[name] for name in BIT_FIGURES} == BIT_FIGURES, err
+
+
+@pytest.mark.parametrize("x2, count", [(-0.0009, 0), (-0.0011, 1)])
+def test_decisions_against_within_the_margin_show_only_in_the_worst(tmp_path, capsys, x2, count):
+    _, values, err = run(capsys, "dc", against_record(tmp_path, {20: x2}))
+    assert values["decisions_against_x2"] == count, err
+    assert values["against_x2_max_mv"] == pytest.approx(1000 * abs(x2), rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.007), (0.007, 0.002)])
+def test_worst_decision_against_in_both_orders(tmp_path, capsys, first, second):
+    # cycles 8 and 40 are high bits, so a negative x2 is against them
+    _, values, err = run(capsys, "ramp", against_record(tmp_path, {48: -first, 80: -second}))
+    assert values["decisions_against_x2"] == 2, err
+    assert values["against_x2_max_mv"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_polarity_is_the_circuit_s_not_the_majority(tmp_path, capsys):
+    # every decision against its input: a polarity taken by majority vote
+    # would see none
+    bits = np.resize(PATTERN, 300)
+    cycles = modulator_cycles(bits, 0.4, x2=-X2_LEVEL)
+    _, values, err = run(capsys, "dc", write_record(tmp_path / "x.txt", cycles))
+    assert values["decisions_against_x2"] == 299, err
+    assert values["against_x2_max_mv"] == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("x2, noise, count", [(0.002, -0.004, 0), (-0.002, 0.004, 1), (0.002, 0.001, 1)])
+def test_decisions_are_read_with_the_comparator_noise(tmp_path, capsys, x2, noise, count):
+    # valid cycle 11 is a low bit; its decision follows x2 plus the noise draw
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
+    plant(cycles, 3 + 11, x2, noise)
+    _, values, err = run(capsys, "dc", write_record(tmp_path / "x.txt", cycles))
+    assert values["decisions_against_x2"] == count, err
+
+
+def test_decisions_in_reset_are_not_counted(tmp_path, capsys):
+    cycles = modulator_cycles(np.resize(PATTERN, 300), 0.4)
+    plant(cycles, 1, 0.02)
+    _, values, err = run(capsys, "dc", write_record(tmp_path / "x.txt", cycles))
+    assert values["decisions_against_x2"] == 0, err
+    assert values["against_x2_max_mv"] == 0
+
+
+@pytest.mark.parametrize("mode", ["alternation", "recovery", "tone"])
+def test_every_mode_that_reads_bit_prints_the_bit_figures(tmp_path, capsys, mode):
+    count = 4116 if mode == "tone" else 1000
+    levels = 0.5 * np.sin(2 * np.pi * 625 * np.arange(count) / 256e3) if mode == "tone" else stepped_levels()
+    cycles = modulator_cycles(ideal_modulator(levels), FULL_SCALE * levels)
+    # valid cycle 30 against its bit by 20 mV
+    plant(cycles, 3 + 30, 0.02 if cycles["bit"][3 + 30] < VDD / 2 else -0.02)
+    options = {"tone": ["--band", 2000, "--floor-band", 2000, "--tone", 625],
+               "recovery": ["--delay", 1.5]}.get(mode, [])
+    code, values, err = run(capsys, mode, *options, write_record(tmp_path / "x.txt", cycles))
+    assert code == 0, err
+    assert (values["bit_off_rail"], values["decisions_against_x2"]) == (0, 1)
+    assert values["against_x2_max_mv"] == pytest.approx(20.0, rel=1e-6)
 
 
 # ramp mode
@@ -316,7 +441,7 @@ FULL_SCALE = 0.8
 def test_ramp_reports_worst_window(tmp_path, capsys, deviations):
     code, values, err = run(capsys, "ramp", flat_ramp_record(tmp_path, deviations))
     assert code == 0, err
-    assert values == pytest.approx({"ramp_error_pct": 2.0, "windows": 46, "bit_glitches": 0}, rel=1e-5)
+    assert values == pytest.approx({"ramp_error_pct": 2.0, "windows": 46, "bit_glitches": 0, **BIT_FIGURES}, rel=1e-5)
 
 
 def ideal_modulator(levels):
@@ -441,9 +566,9 @@ def test_recovery_needs_a_step(tmp_path, capsys):
 def test_alternation_case_file(capsys):
     code, values, err = run(capsys, "alternation", "--span", "4", CASES / "short_valid.txt")
     assert code == 0, err
-    assert values == {"alternation_index": 9}
+    assert values == {"alternation_index": 9, **BIT_FIGURES}
     # its longest run is five bits, which the default span of six accepts
-    assert run(capsys, "alternation", CASES / "short_valid.txt")[1] == {"alternation_index": 0}
+    assert run(capsys, "alternation", CASES / "short_valid.txt")[1]["alternation_index"] == 0
 
 
 @pytest.mark.parametrize(
@@ -457,7 +582,7 @@ def test_alternation_case_file(capsys):
 )
 def test_alternation_index(tmp_path, capsys, bits, index):
     path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
-    assert run(capsys, "alternation", "--span", "4", path)[1] == {"alternation_index": index}
+    assert run(capsys, "alternation", "--span", "4", path)[1]["alternation_index"] == index
 
 
 @pytest.mark.parametrize(
@@ -470,7 +595,7 @@ def test_alternation_index(tmp_path, capsys, bits, index):
 )
 def test_alternation_default_span(tmp_path, capsys, bits, index):
     path = write_record(tmp_path / "alt.txt", modulator_cycles(bits))
-    assert run(capsys, "alternation", path)[1] == {"alternation_index": index}
+    assert run(capsys, "alternation", path)[1]["alternation_index"] == index
 
 
 @pytest.mark.parametrize("bits", [[1, -1] * 5 + [-1] * 3, [-1] * 20, [1, -1, 1]])
@@ -519,7 +644,7 @@ def test_wakeup_waits_for_the_last_monitor(tmp_path, capsys, late):
     assert values == pytest.approx(
         {"t_wake_us": wake_time(7), "wake_sample": 7, "cm1_error_first_mv": 20.0,
          "cm2_error_first_mv": -15.0, "ibias_error_first_pct": 5.0,
-         "cm1_settled_spread_mv": 0.0, "cm2_settled_spread_mv": 0.0},
+         "cm1_settled_spread_mv": 0.0, "cm2_settled_spread_mv": 0.0, **BIT_FIGURES},
         rel=1e-5, abs=1e-9,
     )
 

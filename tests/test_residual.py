@@ -33,12 +33,14 @@ def write(path, names, rows):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def record(tmp_path, count=600, u=0.2137, carried=0.0):
+def record(tmp_path, count=600, u=0.2137, carried=0.0, against=()):
     """Phase 2 from 0.05 to 0.45 of each period and phase 1 from 0.55 to
-    0.95. Values move at 0.25 (phase 2) and 0.75 (phase 1), so every edge
-    reads a settled value."""
+    0.95, with cclk high from 0.6 to 0.95. Values move at 0.25 (phase 2)
+    and 0.75 (phase 1), so every edge reads a settled value. In the periods
+    listed in against, the comparator's input has the other sign."""
     X1, X2, O2, bits = loop(count, u, carried=carried)
-    state_names = ["v(xmod.p1)", "v(xmod.p2)", "v(xmod.p1d)", "v(xmod.p2d)"]
+    state_names = ["v(xmod.p1)", "v(xmod.p2)", "v(xmod.p1d)", "v(xmod.p2d)", "v(xmod.cclk)",
+                   "v(xmod.xcmp.inp_gate)"]
     for node in STATE_NODES:
         state_names += [f"v({node}p)", f"v({node}n)"]
     states, stream = [], []
@@ -51,11 +53,14 @@ def record(tmp_path, count=600, u=0.2137, carried=0.0):
             late = fraction >= 0.75
             x1 = X1[k + 1] if late else X1[k]
             x2 = X2[k] if fraction >= 0.25 else (X2[k - 1] if k else 0.0)
+            if (k in against and fraction >= 0.25) or (k - 1 in against and fraction < 0.25):
+                x2 = -x2
             b1 = 0.8 * bits[k] if late else u
             bit = bits[k] if late else (bits[k - 1] if k else -1.0)
             values = {"xmod.xint1.x1": x1, "xmod.xint1.b1": b1, "xmod.x2": x2,
                       "xmod.xint2.b2": O2[k] if late else 0.0}
-            row = [t, p1, p2, p1, p2]
+            cclk = 1.8 if 0.6 <= fraction < 0.95 else 0.0
+            row = [t, p1, p2, p1, p2, cclk, MID + x2 / 2]
             for node in STATE_NODES:
                 value = values.get(node, 0.0)
                 row += [MID + value / 2, MID - value / 2]
@@ -79,6 +84,7 @@ def test_ideal_loop_leaves_no_residual(tmp_path):
     assert result["c2"] == pytest.approx(-0.04, rel=1e-6)
     assert result["e1_rms_uv"] < 1e-3
     assert result["comparator_agreement_pct"] == 100
+    assert result["decisions_against_x2"] == 0
 
 
 def test_planted_carried_charge_is_found(tmp_path):
@@ -87,6 +93,29 @@ def test_planted_carried_charge_is_found(tmp_path):
     assert result["e1_on_x2_carried_coeff"] == pytest.approx(1e-4, rel=1e-3)
     assert result["e1_on_x2_carried_explained_pct"] > 99
     assert result["e1_on_bit_change_explained_pct"] < 50
+
+
+def test_decisions_against_the_comparator_input(tmp_path):
+    # the loop decides on X2, while the comparator's input is inverted in
+    # two periods; X2 near zero in one of them shows only in the worst
+    X2 = loop(600, 0.2137)[1]
+    small = next(k for k in range(300, 600) if 1e-4 < abs(X2[k]) < 1e-3)
+    large = next(k for k in range(100, 600) if abs(X2[k]) > 2e-3)
+    states, stream = record(tmp_path, against=(large, small))
+    result = figures(analyse(states, stream, skip=10, bands=((20e3, 100e3),)))
+    assert result["decisions_against_x2"] == 1
+    assert result["against_x2_max_mv"] == pytest.approx(1e3 * abs(X2[large]), rel=1e-6)
+    assert result["comparator_agreement_pct"] == pytest.approx(100 * (1 - 2 / result["periods"]), rel=1e-9)
+
+
+def test_missing_cclk_fails(tmp_path):
+    states, stream = record(tmp_path, count=100)
+    lines = states.read_text().splitlines()
+    column = lines[0].split().index("v(xmod.cclk)")
+    states.write_text("\n".join(" ".join(word for i, word in enumerate(line.split()) if i != column)
+                                for line in lines) + "\n")
+    with pytest.raises(ValueError, match="no column 'xmod.cclk'"):
+        analyse(states, stream, skip=10)
 
 
 def test_short_record_fails(tmp_path):
