@@ -4,17 +4,11 @@ tone: whole modulator with a -6 dBFS sine, bitstream for the spectrum
 .param tone_hz=1.25k amplitude=0.4 tight=0
 .include $ROOT/benches/modulator_sources.inc
 
-* Truncation error counted at face value (trtol 1, default 7). At the default
-* the solver stepped over the comparator's regeneration, about 0.2 ns long at
-* ff_hot, and 8.5% of the decisions of a -6 dBFS record there came out against
-* inputs of up to 107 mV; at trtol 1 none did (doc/notes/comparator-step-control.md)
-.options trtol=1
-
 * the sine starts at the first valid sample, so reset sees 0 V
 Vinp inp_src 0 SIN(0.9 {amplitude/2} {tone_hz} {t_rst+period/4})
 Vinn inn_src 0 SIN(0.9 {-amplitude/2} {tone_hz} {t_rst+period/4})
 
-.save v(clk) v(bit) v(inp) v(inn) v(rst)
+.save v(clk) v(bit) v(inp) v(inn) v(rst) v(xmod.cclk) v(xmod.xcmp.inp_gate)
 * integrator states and plates, for the per-period residuals of each integrator
 .save v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
 .save v(xmod.xint1.x1p) v(xmod.xint1.x1n) v(xmod.xint1.b1p) v(xmod.xint1.b1n)
@@ -33,8 +27,9 @@ end
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bitstream.txt v(clk) v(bit) v(inp) v(inn) v(rst)
-wrdata states.txt v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d)
+wrdata bitstream.txt v(clk) v(bit) v(inp) v(inn) v(rst) v(xmod.x2p) v(xmod.x2n) v(xmod.xcmp.inp_gate)
++ v(xmod.cclk)
+wrdata states.txt v(xmod.p1) v(xmod.p2) v(xmod.p1d) v(xmod.p2d) v(xmod.cclk) v(xmod.xcmp.inp_gate)
 + v(xmod.xint1.x1p) v(xmod.xint1.x1n) v(xmod.xint1.b1p) v(xmod.xint1.b1n)
 + v(xmod.xint1.s1p) v(xmod.xint1.s1n) v(xmod.ainp) v(xmod.ainn)
 + v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)

@@ -6,6 +6,7 @@ wakeup: power-down release to the first valid sample, CMFB sense capacitors star
 .include $ROOT/benches/input_ramp.inc
 .ic v(xmod.cm1)={sense_start*vdd} v(xmod.cm2)={sense_start*vdd}
 .save v(pd) v(clk) v(rst) v(bit) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
++ v(xmod.x2p) v(xmod.x2n) v(xmod.xcmp.inp_gate) v(xmod.cclk)
 + @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
 .tran 10n {t_stop} 0 {tmax}
 
@@ -22,7 +23,8 @@ foreach start 0 1
   let ibias = @m.xmod.xbias.xmpo1a.msky130_fd_pr__pfet_01v8[id] + @m.xmod.xbias.xmpo1b.msky130_fd_pr__pfet_01v8[id]
   let cm1 = (v(xmod.o1p) + v(xmod.o1n))/2
   let cm2 = (v(xmod.o2p) + v(xmod.o2n))/2
-  wrdata wakeup_{$start}.txt v(pd) v(clk) v(rst) v(bit) ibias cm1 cm2
+  wrdata wakeup_{$start}.txt v(pd) v(clk) v(rst) v(bit) ibias cm1 cm2 v(xmod.x2p) v(xmod.x2n)
++ v(xmod.xcmp.inp_gate) v(xmod.cclk)
 end
 .endc
 .end
