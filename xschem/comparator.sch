@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 20 160 0 0 {name=l36 lab=vddd}
 T {tail switch, L=0.25 cuts hot leakage} 30 100 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l37 lab=tail}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l38 lab=inp}
+C {devices/lab_pin.sym} 180 160 0 0 {name=l38 lab=inp_gate}
 C {devices/lab_pin.sym} 220 190 0 0 {name=l39 lab=da}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l40 lab=vddd}
 T {input pair, a few fF each} 230 100 0 0 0 0.2 0.2 {}
@@ -464,3 +464,8 @@ C {devices/lab_pin.sym} 620 2650 0 0 {name=l404 lab=sb_s1}
 C {devices/lab_pin.sym} 580 2680 0 0 {name=l405 lab=vssd}
 C {devices/lab_pin.sym} 620 2710 0 0 {name=l406 lab=sb}
 C {devices/lab_pin.sym} 620 2680 0 0 {name=l407 lab=vddd}
+T {input-referred noise, one new draw a period (trrandom, seeded by the run). Off unless a bench sets comparator_noise (V rms, differential), with comparator_noise_period and comparator_noise_delay placing each new draw in phase 2} 1600 60 0 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 1600 160 0 0 {name=Vnoise value="dc 0 trrandom(2 \{comparator_noise_period\} \{comparator_noise_delay\} \{comparator_noise\} 0)"}
+C {devices/lab_pin.sym} 1600 130 0 0 {name=l200 lab=inp_gate}
+C {devices/lab_pin.sym} 1600 190 0 0 {name=l201 lab=inp}
+C {devices/code.sym} 1800 130 0 0 {name=noise_off only_toplevel=false place=header value=".param comparator_noise=0 comparator_noise_period=1 comparator_noise_delay=0"}
