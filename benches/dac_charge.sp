@@ -9,6 +9,7 @@ dac_charge: charge drawn from refp at each change of bit, whole modulator at zer
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/modulator.spice
+.include $ROOT/benches/decision_steps.inc
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -8,6 +8,7 @@ hold_release: whole modulator, rst released at eight points of one clock period
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/spice/modulator.spice
+.include $ROOT/benches/decision_steps.inc
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -16,6 +16,8 @@
 * the default solver and leaves the equations as they are.
 .options method=trap xmu=0.4 klu
 
+.include $ROOT/benches/decision_steps.inc
+
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
