@@ -310,6 +310,17 @@ def test_missing_cclk_fails(tmp_path, capsys):
     check_fails(capsys, "no column 'xmod.cclk'", "dc", path)
 
 
+def test_record_with_no_decision_fails(tmp_path, capsys):
+    path = dc_record(tmp_path, 0.4)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(xmod.cclk)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.00000000e+00"
+    path.write_text("\n".join(lines[:1] + [" ".join(row) for row in rows]) + "\n")
+    check_fails(capsys, "cclk never rises after rst falls", "dc", path)
+
+
 # bit reads off the rails and decisions against x2
 
 def test_midrail_read_is_counted(capsys):

@@ -21,3 +21,5 @@ So the misses at ff_hot and tt were the transient's own error, not the circuit.
 ## Fix
 
 The tone bench runs at trtol 1, which keeps every decision of those records and costs about 2.5 times the CPU. The CI benches keep the default: see the D8 result in doc/design_review.rst for the DC record at ff_hot at both settings, which decides whether their figures carry this error.
+
+The tone bench has since left trtol 1 for time points forced through each decision, which every whole-modulator bench now uses (notes/comparator-decision-steps.md).
