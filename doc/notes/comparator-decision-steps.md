@@ -2,18 +2,19 @@
 
 ## Failing case
 
-Every whole-modulator record now prints its comparator decisions against the sign of x2 by more than 1 mV (`decisions_against_x2`) and the largest |x2| of any decision against it (`against_x2_max_mv`). x2 is read at the input pair's gates where cclk rises and bit where cclk falls at the end of phase 1, and bit is high for a positive x2, as in decisions 0 to 7 of the comparator bench. At the benches' own tolerances (trtol 7, damped trapezoidal rule, 50 ns step cap) the records gave these counts, with no comparator noise and the amplifier extracted:
+Every whole-modulator record now prints its comparator decisions against the sign of x2 by more than 1 mV (`decisions_against_x2`) and the largest |x2| of any decision against it (`against_x2_max_mv`). x2 is read at the input pair's gates where cclk rises and bit where cclk falls at the end of phase 1, and bit is high for a positive x2, as in decisions 0 to 7 of the comparator bench. Without the comparator noise the gates carry x2 itself. At the benches' own tolerances (trtol 7, damped trapezoidal rule, 50 ns step cap) the records gave these counts, with no comparator noise and the amplifier extracted:
 
 | bench, corner | decisions | against by more than 1 mV | largest |x2| against |
 |---|---|---|---|
 | mod_dc, tt | 293 | 26 (28 in all) | 8.07 mV |
 | mod_dc, ff_hot | 293 | 3 (5 in all) | 27.1 mV |
-| mod_ramp, tt | 414 | 39 | 8.71 mV |
+| mod_dc, ss_cold | 293 | 14 (15 in all) | 4.28 mV |
+| mod_ramp, tt | 413 | 39 (41 in all) | 8.71 mV |
 | mod_dc_fast, ss_cold | 294 | 0 | 0.46 mV |
-| offset, tt, no mismatch | 293 | 25 | 11.8 mV |
+| offset, tt, no mismatch | 293 | 25 (26 in all) | 11.8 mV |
 | wakeup, tt, both starts | 33 each | 3 each | 4.9 and 6.3 mV |
 
-x2 was steady from 1 ns before cclk rose to 3 ns after it, and the time step across the decision was 0.20 to 0.45 ns at tt and 0.16 to 0.37 ns at ff_hot, against a regeneration time of about 0.2 ns at ff_hot. The solver stepped across the StrongARM's regeneration and let the wrong side win, as in notes/comparator-step-control.md. These records are the CI decks of commit d0b5be9 with x2 and cclk saved (`signoff sim signoff/modulator.toml BENCH --corner C`, offset with `--samples 0`).
+x2 was steady from 1 ns before cclk rose to 3 ns after it, and the time step across cclk rising was 0.20 to 0.45 ns at tt and 0.16 to 0.37 ns at ff_hot, against a regeneration time of about 0.2 ns at ff_hot. The solver stepped across the StrongARM's regeneration and let the wrong side win, as in notes/comparator-step-control.md. These records are the CI decks of commit d0b5be9 with x2 and cclk saved (`signoff sim signoff/modulator.toml BENCH --corner C`, offset with `--samples 0`).
 
 ## Timing of the decision
 
@@ -49,7 +50,7 @@ Each bench once, with the chosen grid and the comparator noise (commit 721f422, 
 |---|---|---|---|---|---|
 | mod_dc, tt | 0 | 0 | 0 | dc_error_pct 0.0122 and 0.0000 |
 | mod_dc, ff_hot | 0 | 0.25 mV | 0 | dc_error_pct 0.0000 and 0.0000 |
-| mod_dc, ss_cold | 0 | 0 | 0 | dc_error_pct 0.0122 after |
+| mod_dc, ss_cold | 0 | 0 | 0 | dc_error_pct 0.0000 and 0.0122 |
 | mod_ramp, tt | 0 | 0 | 0 | ramp_error_pct 0.0304 and 0.0214 |
 | mod_dc_fast, ss_cold | 0 | 0 | 0 | dc_error_pct 0.0000 and 0.0000 |
 | offset, tt, no mismatch | 0 | 0 | 0 | offset_mv 0.000 and 0.000, alternation_index 0 and 0 |
@@ -67,6 +68,7 @@ User plus system seconds of one `signoff sim` of each bench that changed, on one
 |---|---|---|---|
 | mod_dc, tt | 501 s | 633 s | +26% |
 | mod_dc, ff_hot | 513 s | 637 s | +24% |
+| mod_dc, ss_cold | 448 s | 620 s | +38% |
 | mod_ramp, tt | 645 s | 864 s | +34% |
 | mod_dc_fast, ss_cold | 498 s | 593 s | +19% |
 | offset, tt, no mismatch | 469 s | 690 s | +47% |
@@ -74,4 +76,4 @@ User plus system seconds of one `signoff sim` of each bench that changed, on one
 | hold_release, ss_cold | 186 s | 306 s | +65% |
 | dac_charge, tt | 69 s | 96 s | +38% |
 
-The grid adds about 180 time points to every period whatever the bench, so a bench with cheap periods (zero input, short records, eight restarts in hold_release) grows the most. Scaled to the runs of one CI (mod_dc at three corners, offset at nine runs, wakeup and dac_charge at three corners), the increase is about 3,000 s, against about 200 s of headroom in the budget of 12,000 s. On mod_dc at tt the grid adds 132 s where trtol 1 adds 644 s, but it does not fit the budget by itself. A cap of 100 ns instead of 50 ns on the same mod_dc record at tt gave the same figures (dc_error_pct 0.0000, no decision against) in 595 s instead of 633 s, a 6% saving that would need the other benches' figures shown unmoved before it is taken.
+The grid adds about 180 time points to every period whatever the bench, so a bench with cheap periods (zero input, short records, eight restarts in hold_release) grows the most. Scaled to the runs of one CI (mod_dc at three corners, offset at nine runs, wakeup and dac_charge at three corners, each run growing by what its bench grew above), the increase is about 3,000 s, of which the nine offset runs take about 2,000 s, against about 200 s of headroom in the budget of 12,000 s. On mod_dc at tt the grid adds 132 s where trtol 1 adds 644 s, but it does not fit the budget by itself. A cap of 100 ns instead of 50 ns on the same mod_dc record at tt gave the same figures (dc_error_pct 0.0000, no decision against) in 595 s instead of 633 s, a 6% saving that would need the other benches' figures shown unmoved before it is taken.
