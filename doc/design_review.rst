@@ -135,8 +135,8 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
    * - E8
      - A latch held at its balance point for a whole phase 1 in a long tone record: the transient has no noise to resolve it.
      - high
-     - The fine steps run through the whole decision (E5), and the comparator carries its input-referred noise, 0.50 mV rms from .noise, as a seeded source at its input pair, one draw a period, set by the whole-modulator benches (notes/comparator-balance-noise.md).
-     - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``off_rail_*`` rows.
+     - The fine steps run through the whole decision (E5), and the comparator carries its input-referred noise, 0.50 mV rms from .noise, as a seeded source in series with its input device's gate, one draw a period in phase 2, set by the whole-modulator benches and off in the comparator bench (notes/comparator-balance-noise.md). Decisions are counted against x2 plus the draw, so a draw that outweighs x2 is the device deciding.
+     - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``bit_reads_*`` rows. The -6 dBFS tone at ss_cold over 4,116 samples, the failing case, takes about five hours of one core and was not rerun.
 
 Results
 -------
