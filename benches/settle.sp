@@ -3,10 +3,12 @@ settle: integrator 1 at 1.024 MHz in steady state, a large step with a large car
 .include $ROOT/benches/amp_network.inc
 
 * The default reltol leaves millivolt steps in x1 at each breakpoint, larger
-* than the tens of microvolts being measured, so the tolerances are tightened.
+* than the tens of microvolts being measured, so the tolerances are tightened
+* tenfold. A hundredfold moved the ss_cold figure by 3.4 uV of its 156 mV step
+* (0.0173% against 0.0195%, same phase) at twice the CPU.
 * The step is capped at 50 ns as in the modulator benches; without the cap
 * ngspice takes TSTEP (5 ns) as the largest step (doc/notes/bench-step-cap.md).
-.options reltol=1e-5 vntol=1e-8
+.options reltol=1e-4 vntol=1e-7
 .control
 set num_threads=1
 alterparam fast = 1
