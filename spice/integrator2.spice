@@ -44,10 +44,12 @@ Xan s2n ainp p2 p2b vdda vssa tgate
 * integrating capacitors, 1 pF each; output plates float in phase 1 for the comparator
 XCi2p s2p x2p sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 XCi2n s2n x2n sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-* o1 reaches 0.74 V in phase 2 at ss_cold, where the plain gate is 1.5 kOhm,
-* so these pass it through the wide low-threshold gate as Xop in integrator 1
-Xop x2p o1p p2 p2b vdda vssa tgate_out
-Xon x2n o1n p2 p2b vdda vssa tgate_out
+* These stay the plain gate, although o1 reaches 0.74 V in phase 2 at ss_cold,
+* where it is 1.5 kOhm: with tgate_out on the floating x2 plates the
+* comparator decided against x2 in 10 of 64 periods at ff_hot
+* (notes/x2-switch-lvt.md)
+Xop x2p o1p p2 p2b vdda vssa tgate
+Xon x2n o1n p2 p2b vdda vssa tgate
 
 * MIM bottom plates (metal 3, pin c1) to substrate, figures as in integrator 1
 Cbs2p b2p vssa 4.9f

@@ -20,12 +20,12 @@ These are the runs named in notes/o2-switch-band.md (commit 34a9f37). amp_loop's
 
 ## Fix
 
-Integrator 1's DAC switches (Xbdp, Xbdn) now close on p1e, which rises after the comparator has decided (decision_before_p1e), so Cs1's bottom plate goes from the input straight to the new reference in one step. The single step near full scale is still 0.4 V plus half the input, but the summing node no longer starts the second, larger step from a level the first has already pulled down. Integrator 2's output switches (Xop, Xon), which pass o1 at up to 0.74 V in phase 2 at ss_cold where the plain gate is 1.5 kOhm, became tgate_out in the same change.
+Integrator 1's DAC switches (Xbdp, Xbdn) now close on p1e, which rises after the comparator has decided (decision_before_p1e), so Cs1's bottom plate goes from the input straight to the new reference in one step. The single step near full scale is still 0.4 V plus half the input, but the summing node no longer starts the second, larger step from a level the first has already pulled down.
 
 | run (mod_dc_high, ss_cold, extracted amplifier) | lowest ainp or ainn | lowest tail Vsd | o2 peak | DC error |
 |---|---|---|---|---|
 | DAC on p1d (commit 34a9f37) | -16.7 mV | 0.436 V | 1.132 V | 0.030 % FS, last window only |
-| DAC on p1e, integrator 2 output on tgate_out | 51.9 mV | 0.435 V | 1.084 V | 0.055 % FS worst of 24 windows |
+| DAC on p1e, integrator 2's output switches on tgate_out (since put back, notes/x2-switch-lvt.md) | 51.9 mV | 0.435 V | 1.084 V | 0.055 % FS worst of 24 windows |
 
 The same change gave settle 0.0173% at ss_cold (phase 34, 155.8 mV step, -25.5 mV carried x2), against 0.0216% with the DAC on p1d, and amp_loop at ss_cold a two-stage margin of 61.27 deg at 0.75 FS and 61.30 deg at zero input. The p1e delay takes 10 to 15 ns off the DAC's part of phase 1, which the settle figure includes. Each figure is one `signoff sim signoff/modulator.toml` run at ss_cold of the merged version with this change, before the comparator's decision grid.
 
