@@ -191,6 +191,27 @@ class Decisions:
         return float(np.max(np.abs(self.x2[wrong]))) if wrong.any() else 0.0
 
 
+def fitted_threshold(decisions):
+    """The comparator's own threshold: of the levels that leave the fewest
+    decisions against x2, the one nearest zero.
+
+    A static offset from mismatch moves every decision's boundary alike, so it
+    fits a threshold; a solver's misses scatter in x2 and do not.
+    """
+    x2 = np.sort(np.asarray(decisions.x2, dtype=float))
+    if x2.size == 0:
+        return 0.0
+    high = (BIT_HIGH_SIGN * decisions.bits > 0)[np.argsort(decisions.x2, kind="stable")]
+    # a threshold between sorted levels k-1 and k puts levels 0..k-1 below it
+    candidates = np.concatenate([[x2[0] - 1e-3], (x2[:-1] + x2[1:]) / 2, [x2[-1] + 1e-3], [0.0]])
+    below_high = np.searchsorted(x2, candidates)  # count of levels below each candidate
+    high_before = np.concatenate([[0], np.cumsum(high)])
+    low_after = np.concatenate([np.cumsum((~high)[::-1])[::-1], [0]])
+    errors = high_before[below_high] + low_after[below_high]
+    best = candidates[errors == errors.min()]
+    return float(best[np.argmin(np.abs(best))])
+
+
 def comparator_decisions(time, x2, cclk, bit, vdd, after=0.0):
     """Decisions whose cclk rises after the given time, all on one time base.
 

@@ -12,9 +12,11 @@ import numpy as np
 from lightshare.bitstream import (
     AGAINST_MARGIN,
     RAIL_MARGIN,
+    Decisions,
     changes_of,
     comparator_decisions,
     crossing_times,
+    fitted_threshold,
     find_column,
     off_rail,
     read_wrdata,
@@ -59,6 +61,8 @@ class Record:
     Only the trailing run of edges with rst low counts, so a reset pulse
     inside the record restarts the valid samples.
     """
+
+    fit_threshold = False
 
     def __init__(self, path, vdd, names):
         self.path = path
@@ -106,6 +110,8 @@ class Record:
             ("decisions_against_x2", self.decisions_against),
             ("against_x2_max_mv", self.against_max_mv),
         ]
+        if self.fit_threshold:
+            self.figures.append(("comparator_threshold_mv", self.threshold_mv))
         READ.append(self)
         return np.where(levels > vdd / 2, 1, -1)
 
@@ -125,6 +131,14 @@ class Record:
                                          self.vdd, after=after)
         if self.times.size and decisions.times.size == 0:
             raise ValueError(f"{self.path}: cclk never rises after rst falls")
+        # Under mismatch the comparator has an offset of its own, which is
+        # the device's decision and not the solver's: it is fitted and the
+        # count is taken against it
+        self.threshold_mv = 0.0
+        if self.fit_threshold:
+            threshold = fitted_threshold(decisions)
+            self.threshold_mv = 1000 * threshold
+            decisions = Decisions(decisions.times, decisions.x2 - threshold, decisions.bits)
         against = decisions.against()
         self.decisions_against = int(against.sum())
         self.against_max_mv = 1000 * decisions.worst_against()
@@ -443,6 +457,9 @@ def parser():
 
     def mode(name, help_text):
         sub = modes.add_parser(name, help=help_text)
+        sub.add_argument("--fit-threshold", action="store_true",
+                         help="count decisions against x2 less the comparator's fitted "
+                         "threshold, for records under mismatch")
         sub.add_argument("--vdd", type=float, help="supply for the bit check "
                          "(default SIGNOFF_VDDD, else 1.8)")
         return sub
@@ -505,6 +522,7 @@ RUNNERS = {
 def main(argv=None):
     args = parser().parse_args(argv)
     READ.clear()
+    Record.fit_threshold = args.fit_threshold
     try:
         vdd = supply(args.vdd)
         results = RUNNERS[args.mode](args, vdd)

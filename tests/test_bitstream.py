@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from lightshare.bitstream import (
+    Decisions,
+    fitted_threshold,
     bits_from_levels,
     find_column,
     read_wrdata,
@@ -154,3 +156,41 @@ def test_levels_off_the_rails_raise(levels, vdd, message):
 def test_level_error_names_the_time():
     with pytest.raises(ValueError, match=r"bit sample 1 \(t = 2.5e-06 s\)"):
         bits_from_levels([0.0, 1.0], 1.8, times=[1e-6, 2.5e-6])
+
+
+# comparator threshold under mismatch
+
+def decisions_with_offset(offset, x2, flips=()):
+    x2 = np.asarray(x2, dtype=float)
+    bits = np.where(x2 > offset, 1, -1)
+    for index in flips:
+        bits[index] = -bits[index]
+    return Decisions(np.arange(x2.size) * 1e-6, x2, bits)
+
+
+@pytest.mark.parametrize("offset", [-0.012, 0.007])
+def test_fitted_threshold_takes_a_static_offset(offset):
+    x2 = np.linspace(-0.03, 0.03, 61)
+    decisions = decisions_with_offset(offset, x2)
+    threshold = fitted_threshold(decisions)
+    assert abs(threshold - offset) <= 0.00051
+    shifted = Decisions(decisions.times, decisions.x2 - threshold, decisions.bits)
+    assert shifted.against().sum() == 0
+    assert decisions.against().sum() > 5
+
+
+@pytest.mark.parametrize("flips", [(3,), (57,), (3, 57)])
+def test_fitted_threshold_leaves_scattered_misses(flips):
+    # misses far from the threshold, early or late in the record, stay misses
+    x2 = np.linspace(-0.03, 0.03, 61)
+    decisions = decisions_with_offset(0.0, x2, flips)
+    threshold = fitted_threshold(decisions)
+    assert abs(threshold) <= 0.00051
+    shifted = Decisions(decisions.times, decisions.x2 - threshold, decisions.bits)
+    assert shifted.against().sum() == len(flips)
+
+
+def test_fitted_threshold_nearest_zero_when_separated():
+    decisions = decisions_with_offset(0.0, [-0.02, -0.01, 0.01, 0.02])
+    assert fitted_threshold(decisions) == 0.0
+    assert fitted_threshold(Decisions(np.zeros(0), np.zeros(0), np.zeros(0))) == 0.0

@@ -65,10 +65,10 @@ The first command installs the Python packages and runs the main job: the whole 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: amp, bias, clkgen, comparator, presetgen (end of the amplifier's common-mode preset), tgate, tgate_lvt |
+| xschem/ | leaf cells: amp, bias, clkgen, comparator, presetgen (end of the amplifier's common-mode preset), tgate, tgate_lvt, tgate_out (wide low-threshold gate of the switches that pass o2 in a loop) |
 | layout/ | the Magic script that draws the amp cell, its plot script and the coupling report of its extraction (`make coupling`) |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
-| benches/ | ngspice decks of every specification row, and their shared includes |
+| benches/ | ngspice decks of every specification row, and their shared includes (decision_steps.inc holds the forced time points through each comparator decision and the comparator's noise) |
 | lightshare/ | sinc-squared decimation, SNDR, the post scripts of the benches, and the per-period residuals of the integrators and the comparator in a tone record (residual.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone) |
