@@ -198,6 +198,22 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
        ========================  =========  =======  ==========  ==========
 
        Before the fix, the comparator fitted a hysteresis of 13 mV at ss_cold (21 mV at 256 kHz, where the bits gave -66.7 against -76.8 dBFS from 1.25 to 4 kHz), from integrator 2's bottom plates moving during its decision (notes/comparator-bottom-plate-kick.md). With them on p1e no hysteresis fits at any corner. At the default tolerances the tt and ff_hot records still had decisions against inputs of up to 32 and 107 mV, where the solver stepped over the regeneration; a 300-period ff_hot deck gave 43 such decisions in 235 periods at the default, none at tenfold tighter reltol, vntol, abstol and chgtol, and none at trtol 1 (notes/comparator-step-control.md). At trtol 1 the decisions against the state's sign are 10, 3 and 14 of 2,055 (tt, ff_hot, ss_cold), all at states under 0.8 mV, and the floor lies from 5.0 dB under (ff_hot) to 2.7 dB over (tt) the ideal loop's, so no excess is left. Referred to the input, integrator 1's residual is -116 dBFS or lower, integrator 2's -120 dBFS or lower and the input sampling's -84 dBFS or lower from 5 to 16 kHz. The 2,100-period records are too short for the 4 kHz SNDR (8 bins), so sndr_fast is left to the model. Each trtol-1 record took 2 h 21 min to 2 h 27 min on one thread, beside two others and a CI run. The CI benches keep the default tolerances: mod_dc at ff_hot gave 0.0000% FS at the default and 0.0122% FS at trtol 1 (96 of 300 bits differ), within the 0.022 to 0.024% spread of D5. A run of the design before p1e at tenfold tighter tolerances at ss_cold was lost unfinished when the machine restarted, and one on the first layout was stopped unfinished after 3 h 10 min of CPU. Earlier records: before the comparator fix, 56.2 dB SNDR in 4 kHz against 89.2 dB for the ideal loop with 88 bit changes outside the decision window; before the latch capacitors, 67.2 dB with 12 latch flips of D7.
+   * - E1
+     - From the whole CI run named in the README (extracted amplifier): wake-up 23.44 us at ff_hot and 27.34 us at tt and ss_cold, with the sample after it at 27.34 and 31.25 us, and 23.44 to 27.34 us (sample after it 31.25 us or less) over eight mismatch samples at ff_hot. Before the fix the ff_hot wake-up was 39.06 us (notes/wakeup-preset.md). The wake-up band now holds vcmi within 1% of its settled level beside the bias current and both common modes. At ss_cold vcmi is 4.5 to 5.5% low at the first valid sample, which moves the wake-up there by one sample (27.34 us against 23.44 us without the vcmi monitor, signoff sim wakeup at ss_cold). Reset is five periods at 256 kHz in every whole-modulator bench, so the sequencer must hold rst for five. The operating-point rows did not share the cause: 10.0 and 11.1 mV at ss_cold, still pending.
+   * - E2
+     - tgate_out is 1.09 kOhm at most over 0.2 to 1.3 V at ss_cold. In mod_dc_high o2 spans 0.34 to 1.07 V. The two-stage margin is 59.4 to 61.8 deg, the same at 0.75 FS and at zero input. The MIM bottom plates add 140 fF a side on Ci1 and 18 fF on Cs1 (notes/mim-bottom-plate.md). Integrator 2's output switches, which pass o1, were moved to tgate_out too, but on the floating x2 plates that gate made the comparator decide against x2 at ff_hot, so they are the plain gate again and their 1.5 kOhm at 0.74 V (ss_cold) stays open (notes/x2-switch-lvt.md, signoff/pending).
+   * - E3
+     - Worst window of the settled record: 0.018% FS at 0.2937 V (mean within 0.004%), 0.028% FS at -0.3113 V and 1.024 MHz, 0.067% FS at 0.6937 V. The ideal loop with the same coefficients, started from zero and read over the same ten windows, gives 0.030% FS at 0.3671 FS and 0.043% FS at 0.8671 FS, so the DC figures are of the size of the ideal loop's own window-to-window ripple.
+   * - E4
+     - The ramp over +-0.6 V gives 0.032% FS at tt. At 0.6937 V the summing node stays 46 mV above ground at ss_cold, where it fell to -16.7 mV with the DAC switches on p1d, and the tail keeps 0.43 V.
+   * - E5
+     - Every nominal whole-modulator record of the CI run has no decision against x2 by more than 1 mV; before the fix mod_dc had 26 at tt and mod_ramp 39 (notes/comparator-decision-steps.md). trtol 1 over the whole record gave the same at 2.3 times the CPU, the forced steps at 1.19 to 1.65 times, depending on the bench. Under mismatch the comparator's own offset decides against x2 by up to 25 mV, so those records are read against a threshold fitted to each record (-16.7 to +13.2 mV over the eight offset samples). One decision remains against it in offset samples 4 and 8 (2.6 and 1.4 mV) and in wake-up sample 8, whose 19 decisions give a poor fit; these rows are pending.
+   * - E6
+     - The SNDR of sign(sine plus dither) is within 0.5 dB of its closed form in both bands and its noise a bin within 0.3 dB.
+   * - E7
+     - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. The other three crossings were not rerun with settle and wakeup.
+   * - E8
+     - No bit read off the rails in any record of the CI run. The comparator's noise is 0.50 mV rms at tt, 0.37 mV at ss_cold and 0.87 mV at ff_hot by the .noise estimate (notes/comparator-balance-noise.md); the benches use the tt figure. The 4,116-sample tone at ss_cold was not rerun.
 
 Crossings
 ---------

@@ -20,33 +20,42 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of this version on a clean clone (`.ci/run` of commit 981e797, worst of tt, ss_cold and ff_hot unless a corner is named).
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit 598be91 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named). The commits after it change the circuit in nothing: they count the decisions of the mismatch records against the comparator's fitted threshold, and list the three such decisions left as pending, which was checked by running the new post script on that run's own records. Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 60.4 deg (tt), 61.0 (ss_cold), 60.8 (ff_hot); amp alone 60.6 to 61.1 deg | met |
-| pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.1 deg or more | met |
-| gain_two_stage | 65 dB | 99.3 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0100 % (ss_cold), 0.0105 % (tt), 0.0087 % (ff_hot) | met |
-| wakeup | 40 us | 27.3 (ss_cold) to 39.1 us (ff_hot) | met |
-| function_typical (ramp, tt) | 0.5 % FS | 0.030 % FS | met |
-| function_corners (DC) | 0.5 % FS | 0.012 % FS (tt) | met |
-| function_fast (1.024 MHz, ss_cold) | 0.5 % FS | under 0.0001 % FS | met |
-| function_mismatch, 8 samples at tt | 1 % FS | 0.38 % FS worst (3.0 mV, sample 6) | met |
-| offset_sigma (stretch) | 2 mV | 1.85 mV over the 8 samples | met |
-| power (tt) | 150 uW | 80.1 uW | met |
-| pd_current | 1 uA | 0.0048 uA (ff_hot) | met |
+| pm_two_stage | 55 deg | 59.4 deg (tt), 61.8 (ss_cold), 60.3 (ff_hot), the same at 0.75 FS; amp alone 59.9 to 61.4 deg | met |
+| pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.3 deg or more | met |
+| gain_two_stage | 65 dB | 99.2 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
+| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0196 % (ss_cold), 0.0103 % (tt), 0.0085 % (ff_hot), each at a step of 155 mV | met |
+| wakeup | 40 us | 23.4 (ff_hot) to 27.3 us (tt, ss_cold) | met |
+| wakeup_margin, wakeup_mismatch (project rows, sample after the wake-up) | 40 us | 31.2 us or less at every corner and in the 8 ff_hot mismatch samples | met |
+| function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.032 % FS | met |
+| function_corners (DC, 0.2937 V) | 0.5 % FS | 0.018 % FS worst window (mean of the windows within 0.004 %) | met |
+| function_high (project row, DC 0.6937 V) | 0.5 % FS | 0.067 % FS worst window (ss_cold, ff_hot) | met |
+| function_fast (1.024 MHz, ss_cold, -0.3113 V) | 0.5 % FS | 0.028 % FS worst window | met |
+| function_mismatch, 8 samples at tt | 1 % FS | 0.66 % FS worst window (sample 7) | met |
+| offset_sigma (stretch) | 2 mV | 3.6 mV over the 8 samples (mean of each record's windows) | missed, stretch |
+| summing_node_floor_high, tail_headroom_high (project rows, 0.6937 V) | 0 V, 0.15 V | 46 mV and 0.43 V (ss_cold) | met |
+| o2 within the tgate_out band (project rows) | 0.2 to 1.3 V | 0.34 to 1.07 V | met |
+| loop_switch_ron | 1.4 kOhm | 1.09 kOhm (ss_cold), tgate over 0.45 to 0.7 V and tgate_out over 0.2 to 1.3 V | met |
+| decisions against x2, bit reads off the rails (project rows) | 0 | 0 in every nominal record | met |
+| decisions against x2 under mismatch (project rows) | 0 | 1 in offset samples 4 and 8 and in wake-up sample 8, against the comparator's fitted threshold | pending |
+| power (tt) | 150 uW | 82.5 uW | met |
+| pd_current | 1 uA | 0.0050 uA (ff_hot) | met |
 | decision_time (100 uV, ss_cold) | 5 ns | 4.10 ns | met |
-| nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.43 ns (ff_hot) to 12.93 ns (ss_cold) | met |
-| decision_before_p1e (project row) | 7 ns | 9.60 ns (ff_hot) to 14.78 ns (ss_cold) | met |
+| nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.43 ns (ff_hot) to 12.80 ns (ss_cold) | met |
+| decision_before_p1e (project row) | 7 ns | 9.45 ns (ff_hot) to 15.2 ns (ss_cold) | met |
 | bit_one_change, 8 samples at tt | 0 | 0 | met |
-| ac_operating_point, loop_operating_point | 5 mV | 8.9 mV and 10.3 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+| ac_operating_point, loop_operating_point | 5 mV | 10.0 mV and 11.1 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+
+offset_sigma was 1.85 mV in the previous version, read from each record's last window. The spread of the offsets now comes with comparator thresholds of -16.7 to +13.2 mV fitted in the same records, and its cause has not been separated between the comparator's mismatch, the DAC switches on p1e and the reading over every window.
 
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
 ![amplifier layout](doc/amp_layout.png)
 
-The design review's findings D1 to D8 and their results are in doc/design_review.rst. Rows that are not met and parts that are not built yet are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
+The design review's findings D1 to D8 and E1 to E8 and their results are in doc/design_review.rst. Rows that are not met and parts that are not built yet are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
 
 ## Getting started
 
@@ -77,10 +86,12 @@ The first command installs the Python packages and runs the main job: the whole 
 
 ## CPU cost
 
-The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). `make cpu-cost` measures the CPU time of a period by difference (60 and 0 periods of mod_dc at tt on one thread, extracted amplifier): 1.59 s with integrator 2's bottom plates on p1e (three single-thread simulations running beside it), against 1.42 s before p1e and 2.66 s with Gear integration and the default solver. The settle bench and the settled transients of amp_ac and amp_loop cap the step at 50 ns as well (doc/notes/bench-step-cap.md).
+The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). Every whole-modulator bench also forces time points 0.25 to 0.4 ns apart through each comparator decision (benches/decision_steps.inc, doc/notes/comparator-decision-steps.md), which costs 1.19 to 1.65 times the CPU of the same record without them, against 2.3 times for trtol 1 over the whole record.
 
-The whole CI run of this version (commit 981e797; the commits after it change only documents) on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, nothing else running) took 27 min 58 s of wall time and 11,780 s of CPU (11,723 s user, 57 s system), and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator. On 2 cores that CPU time alone needs about 98 minutes. The run of the commit before the step caps (0f67656) took 32 min 17 s and 13,498 s of CPU. The longest single benches are the steady-state settle runs and the 300-period whole-modulator records.
+The whole CI run of commit 598be91 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with one or two single-thread simulations beside it for part of the time) took 40 min 33 s of wall time and 18,144 s of CPU (18,080 s user, 64 s system). It ended with SIGNOFF PASS for the amplifier and SIGNOFF FAIL for the modulator, whose only failures beyond the pending list were the two mismatch decision rows that are now counted against the fitted threshold and listed as pending. This is over the budget of about 12,000 s: on 2 cores the CPU alone needs about 151 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu).
+
+A later run of the final commit on a clean clone was started but did not finish in this session, because an earlier run that had been stopped was still writing into the same folder.
 
 ## Not built yet
 
-The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The crossings (`make crossings`) are recorded in doc/design_review.rst.
+The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup; of this version only settle at ff_rc_high_hot was run at a crossing, and the crossings recorded in doc/design_review.rst are of the previous version.
