@@ -218,7 +218,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The figures come from ``signoff sim sweeps/crossings.toml`` with the six benches at the four corners, run on the version with the bottom-plate phase p1e (D8) and with the AC benches starting their operating point with source stepping, as ``make crossings`` runs them, before the AC benches' transients were capped at 50 ns steps (notes/bench-step-cap.md).
+``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown, and now settle and wakeup) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The figures come from ``signoff sim sweeps/crossings.toml`` with the six benches at the four corners, run on the version with the bottom-plate phase p1e (D8) and with the AC benches starting their operating point with source stepping, as ``make crossings`` runs them, before the AC benches' transients were capped at 50 ns steps (notes/bench-step-cap.md). The version with the review repairs E1 to E8 was run at a crossing only for settle at ff_rc_high_hot (E7); the table below is of the version before them.
 
 A first run of this version's amp_loop, still with gmin stepping first, found a DC state with the amplifier's gain gone at ff_rc_high_hot (no crossover, 11 mV from the transient), and an earlier run on the first layout one 588 mV away at ss_rc_low_cold. Both were the bench's DC solution, not the circuit (notes/ac-op-gmin-state.md).
 

@@ -90,7 +90,7 @@ The modulator benches run the trapezoidal rule damped toward backward Euler (xmu
 
 The whole CI run of commit 598be91 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with one or two single-thread simulations beside it for part of the time) took 40 min 33 s of wall time and 18,144 s of CPU (18,080 s user, 64 s system). It ended with SIGNOFF PASS for the amplifier and SIGNOFF FAIL for the modulator, whose only failures beyond the pending list were the two mismatch decision rows that are now counted against the fitted threshold and listed as pending. This is over the budget of about 12,000 s: on 2 cores the CPU alone needs about 151 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu).
 
-A later run of the final commit on a clean clone was started but did not finish in this session, because an earlier run that had been stopped was still writing into the same folder.
+A later run of the final commit on a clean clone was started but was not finished when this was written, because an earlier run that had been stopped was still writing into the same folder.
 
 ## Not built yet
 
