@@ -150,11 +150,7 @@ def bits_from_levels(levels, vdd, times=None):
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1:
         raise ValueError(f"levels must be 1-D, got shape {levels.shape}")
-    if not vdd > 2 * RAIL_MARGIN:
-        raise ValueError(f"vdd must be above {2 * RAIL_MARGIN} V, got {vdd}")
-    high = np.abs(levels - vdd) <= RAIL_MARGIN
-    low = np.abs(levels) <= RAIL_MARGIN
-    bad = np.flatnonzero(~(high | low))
+    bad = np.flatnonzero(off_rail(levels, vdd))
     if bad.size:
         index = int(bad[0])
         where = f" (t = {times[index]:.6g} s)" if times is not None else ""
@@ -162,11 +158,13 @@ def bits_from_levels(levels, vdd, times=None):
             f"bit sample {index}{where} is {levels[index]:.4f} V, more than "
             f"{RAIL_MARGIN} V from both rails (0 and {vdd} V)"
         )
-    return np.where(high, 1, -1)
+    return np.where(np.abs(levels - vdd) <= RAIL_MARGIN, 1, -1)
 
 
 def off_rail(levels, vdd):
     """Mask of bit levels more than RAIL_MARGIN from both rails."""
+    if not vdd > 2 * RAIL_MARGIN:
+        raise ValueError(f"vdd must be above {2 * RAIL_MARGIN} V, got {vdd}")
     levels = np.asarray(levels, dtype=float)
     return ~((np.abs(levels - vdd) <= RAIL_MARGIN) | (np.abs(levels) <= RAIL_MARGIN))
 

@@ -94,8 +94,6 @@ class Record:
         A read more than RAIL_MARGIN from both rails is counted, not failed,
         so that a row can hold the count at zero.
         """
-        if not vdd > 2 * RAIL_MARGIN:
-            raise ValueError(f"vdd must be above {2 * RAIL_MARGIN} V, got {vdd}")
         levels = self.samples["bit"]
         stray = np.flatnonzero(off_rail(levels, vdd))
         if stray.size:
