@@ -211,14 +211,14 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - E6
      - The SNDR of sign(sine plus dither) is within 0.5 dB of its closed form in both bands and its noise a bin within 0.3 dB.
    * - E7
-     - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. The other three crossings were not rerun with settle and wakeup.
+     - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. A later ``make crossings`` run of commit abe2260 ran settle and wakeup at all four crossings (Crossings, below): settle is 0.0098% at ff_rc_high_hot and misses its 0.05% at ss_rc_low_cold with 0.0551%, which is listed in signoff/pending.
    * - E8
      - No bit read off the rails in any record of the CI run. The comparator's noise is 0.50 mV rms at tt, 0.37 mV at ss_cold and 0.87 mV at ff_hot by the .noise estimate (notes/comparator-balance-noise.md); the benches use the tt figure. The 4,116-sample tone at ss_cold was not rerun.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown, and now settle and wakeup) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for this version. The figures come from ``signoff sim sweeps/crossings.toml`` with the six benches at the four corners, run on the version with the bottom-plate phase p1e (D8) and with the AC benches starting their operating point with source stepping, as ``make crossings`` runs them, before the AC benches' transients were capped at 50 ns steps (notes/bench-step-cap.md). The version with the review repairs E1 to E8 was run at a crossing only for settle at ff_rc_high_hot (E7); the table below is of the version before them.
+``make crossings`` runs each block's shortest bench (amp_loop, startup, tgate, clkgen, comparator, powerdown, settle and wakeup) at four corners beyond the specification's three: slow and hot (ss, 1.71 V, 85 C), fast and hot at low supply (ff, 1.71 V, 85 C), and passives against transistors (ss devices with low R and C at 0 C and 1.71 V, ff devices with high R and C at 85 C and 1.89 V). The amplifier is the extracted cell and the other blocks are schematics. It is not part of CI. The table gives the worst figure of each row over the four corners for the version with the review repairs E1 to E8 (commit abe2260), from one ``make crossings`` run (``signoff sim sweeps/crossings.toml`` with the eight benches at the four corners). The earlier table, of the version before the repairs, had no settle or wakeup rows.
 
 A first run of this version's amp_loop, still with gmin stepping first, found a DC state with the amplifier's gain gone at ff_rc_high_hot (no crossover, 11 mV from the transient), and an earlier run on the first layout one 588 mV away at ss_rc_low_cold. Both were the bench's DC solution, not the circuit (notes/ac-op-gmin-state.md).
 
@@ -232,31 +232,43 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
      - status
    * - pm_two_stage
      - 55 deg or more
-     - 60.6 deg (ss_rc_low_cold)
+     - 59.4 deg (ff_hot_low)
      - met
    * - pm_one_stage, pm_cm_first, pm_cm_second
      - 55 deg or more
-     - 82.3 deg (pm_cm_first, ff_rc_high_hot)
+     - 82.5 deg (pm_cm_first, ff_rc_high_hot)
      - met
+   * - settle_int1
+     - 0.05% or less
+     - 0.0056% (ss_hot), 0.0078% (ff_hot_low), 0.0098% (ff_rc_high_hot), 0.0551% (ss_rc_low_cold: phase 35, x2 carried -12.2 mV, 154.6 mV step; the rerun reproduced the step within 0.06% and x2 within 0.03 uV)
+     - missed at ss_rc_low_cold, listed in signoff/pending (settle-crossing)
    * - bias_startup
      - 40 us or less
      - 1.10 us (ss_hot)
      - met
+   * - wakeup, wakeup_margin
+     - 40 us or less
+     - 23.4 to 27.3 us, next sample 27.3 to 31.25 us at every crossing
+     - met
+   * - decisions_wakeup, bit_reads_wakeup
+     - 0
+     - 0 at every crossing
+     - met
    * - pd_current
      - 1 uA or less
-     - 0.0048 uA (ff_rc_high_hot)
+     - 0.0050 uA (ff_rc_high_hot)
      - met
    * - loop_switch_ron
      - 1.4 kOhm or less
-     - 1.07 kOhm (ss_rc_low_cold)
+     - 1.09 kOhm (ss_rc_low_cold)
      - met
    * - nonoverlap_gap, nonoverlap_gap_max
      - 5 to 20 ns
-     - 8.49 ns (ff_rc_high_hot) to 13.7 ns (ss_hot)
+     - 8.37 ns (ff_rc_high_hot) to 13.8 ns (ss_hot)
      - met
    * - decision_before_p1e
      - 7 ns or more
-     - 11.97 ns (ss_rc_low_cold)
+     - 11.88 ns (ss_rc_low_cold)
      - met
    * - phase_order, comparator_sign, comparator_late_bit, comparator_edge_glitch
      - 0
@@ -272,5 +284,5 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
      - met
    * - loop_operating_point
      - 5 mV or less
-     - 5.7 to 8.2 mV, worst at ff_rc_high_hot (the o2 common mode, notes/o2-cm-tail.md)
+     - 7.0 to 9.7 mV, worst at ff_rc_high_hot (the o2 common mode, notes/o2-cm-tail.md)
      - missed, in signoff/pending
