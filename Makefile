@@ -4,7 +4,7 @@ CELLS := amp bias clkgen comparator presetgen tgate tgate_lvt tgate_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost crossings tone
+.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost crossings tone tone-slow
 
 all: build
 
@@ -60,6 +60,12 @@ crossings: build layout
 # hours of one core (2,100 periods took 2 h 27 min beside other runs)
 tone: build layout
 	signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold
+
+# the same tone at 256 kHz (250 Hz, 4,121 periods) at ss_cold, the record in
+# which a latch once held its balance point for a whole phase; several hours
+# of one core
+tone-slow: build layout
+	signoff sim sweeps/modulator_sweeps.toml tone_slow --corner ss_cold
 
 # CPU seconds of one sample period, by difference: mod_dc at tt on one thread
 # with 60 periods and with none, so that model loading, the operating point

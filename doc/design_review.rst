@@ -136,7 +136,7 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - A latch held at its balance point for a whole phase 1 in a long tone record: the transient has no noise to resolve it.
      - high
      - The fine steps run through the whole decision (E5), and the comparator carries its input-referred noise, 0.50 mV rms from .noise, as a seeded source in series with its input device's gate, one draw a period in phase 2, set by the whole-modulator benches and off in the comparator bench (notes/comparator-balance-noise.md). Decisions are counted against x2 plus the draw, so a draw that outweighs x2 is the device deciding.
-     - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``bit_reads_*`` rows. The -6 dBFS tone at ss_cold over 4,116 samples, the failing case, takes about five hours of one core and was not rerun.
+     - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``bit_reads_*`` rows. The -6 dBFS tone at ss_cold over 4,116 samples, the failing case, is the 256 kHz record of ``make tone-slow`` (sweeps/modulator_sweeps.toml, tone_slow); it takes several hours of one core and has not been run to its end.
 
 Results
 -------
@@ -213,7 +213,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - E7
      - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. A later ``make crossings`` run of commit abe2260 ran settle and wakeup at all four crossings (Crossings, below): settle is 0.0098% at ff_rc_high_hot and misses its 0.05% at ss_rc_low_cold with 0.0551%, which is listed in signoff/pending.
    * - E8
-     - No bit read off the rails in any record of the CI run. The comparator's noise is 0.50 mV rms at tt, 0.37 mV at ss_cold and 0.87 mV at ff_hot by the .noise estimate (notes/comparator-balance-noise.md); the benches use the tt figure. The 4,116-sample tone at ss_cold was not rerun.
+     - No bit read off the rails in any record of the CI run. The comparator's noise is 0.50 mV rms at tt, 0.37 mV at ss_cold and 0.87 mV at ff_hot by the .noise estimate (notes/comparator-balance-noise.md); the benches use the tt figure. The 4,116-sample tone at ss_cold (``make tone-slow``) has not been run to its end: a run was started and was lost unfinished when the machine restarted.
 
 Crossings
 ---------
@@ -241,7 +241,7 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
    * - settle_int1
      - 0.05% or less
      - 0.0056% (ss_hot), 0.0078% (ff_hot_low), 0.0098% (ff_rc_high_hot), 0.0551% (ss_rc_low_cold: phase 35, x2 carried -12.2 mV, 154.6 mV step; the rerun reproduced the step within 0.06% and x2 within 0.03 uV)
-     - missed at ss_rc_low_cold, listed in signoff/pending (settle-crossing)
+     - missed at ss_rc_low_cold, listed in signoff/pending (settle-crossing); R and C run apart show low R as the cause and high C adding to it (0.1355% at low R and high C, 0.0042% at high R and low C), and the slow part of the error follows the o2 common-mode tail (notes/settle-rc-crossing.md)
    * - bias_startup
      - 40 us or less
      - 1.10 us (ss_hot)

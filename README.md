@@ -80,7 +80,7 @@ The first command installs the Python packages and runs the main job: the whole 
 | benches/ | ngspice decks of every specification row, and their shared includes (decision_steps.inc holds the forced time points through each comparator decision and the comparator's noise) |
 | lightshare/ | sinc-squared decimation, SNDR, the post scripts of the benches, and the per-period residuals of the integrators and the comparator in a tone record (residual.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone) |
+| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone at 1.024 MHz, tone-slow at 256 kHz) |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
 | doc/ | design review, notes on design failures, plots |
 
@@ -88,10 +88,10 @@ The first command installs the Python packages and runs the main job: the whole 
 
 The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). Every whole-modulator bench also forces time points 0.25 to 0.4 ns apart through each comparator decision (benches/decision_steps.inc, doc/notes/comparator-decision-steps.md), which costs 1.19 to 1.65 times the CPU of the same record without them, against 2.3 times for trtol 1 over the whole record.
 
-The whole CI run of commit 598be91 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with one or two single-thread simulations beside it for part of the time) took 40 min 33 s of wall time and 18,144 s of CPU (18,080 s user, 64 s system). It ended with SIGNOFF PASS for the amplifier and SIGNOFF FAIL for the modulator, whose only failures beyond the pending list were the two mismatch decision rows that are now counted against the fitted threshold and listed as pending. This is over the budget of about 12,000 s: on 2 cores the CPU alone needs about 151 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Two attempts to cheapen the forced steps, a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample, both gave decisions against x2 at ff_hot and were not taken (doc/notes/decision-window-cpu.md). The second took 21% fewer time points in a 285-period record.
+The whole CI run of commit 598be91 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with one or two single-thread simulations beside it for part of the time) took 40 min 33 s of wall time and 18,144 s of CPU (18,080 s user, 64 s system). It ended with SIGNOFF PASS for the amplifier and SIGNOFF FAIL for the modulator, whose only failures beyond the pending list were the two mismatch decision rows that are now counted against the fitted threshold and listed as pending. This is over the budget of about 12,000 s: on 2 cores the CPU alone needs about 151 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wake-up at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
 
 A later run of the final commit on a clean clone was started but was not finished when this was written, because an earlier run that had been stopped was still writing into the same folder.
 
 ## Not built yet
 
-The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing).
+The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing); runs with R and C moved apart show low R as its cause and high C adding to it, and its slow part follows the o2 common-mode tail that ac_operating_point and loop_operating_point miss on (doc/notes/settle-rc-crossing.md).

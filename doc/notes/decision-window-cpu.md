@@ -1,4 +1,4 @@
-# Cheaper forced steps through the decision: two attempts that failed
+# Cheaper whole-modulator records: four attempts that failed
 
 ## Failing case
 
@@ -12,6 +12,18 @@ A bench source that drives nothing, `B = 1 + K (v(xa) - v(xb))` into a capacitor
 
 The record's control block ran a first `tran` to the first decision after rst falls, measured where cclk rises (12.09 ns at ff_hot, 13.91 ns at tt, 17.01 ns at ss_cold after the clk PULSE starts), and reran with the window 0.5 ns ahead of it: corners 0.25 ns apart for 3 ns and 0.4 ns apart for 2.4 ns more, 18 gaps in place of 36. Across the CI records of 598be91 bit changes 1.3 to 3.8 ns after cclk rises, so the window covers it. The 285-period records took 21% fewer time points. At tt and ss_cold no decision went against x2 and dc_error_pct was 0.0185% and 0.0182%. At ff_hot 7 of 279 decisions went against x2 by up to 7.9 mV, against none in the CI record, which had the same forced steps placed 1.04 ns ahead of cclk. The first of them had x2 at +3.2 mV and steps of 0.03 to 0.06 ns from cclk rising to bit falling, so step length alone does not decide it: where the corners sit against the regeneration changes the outcome at ff_hot. Not taken, since a window that passes only at one placement cannot be trusted at a mismatch sample or a crossing.
 
+## Attempt 3: device bypass
+
+`.options bypass=1` in benches/modulator_sources.inc lets ngspice skip a device's evaluation while its terminal voltages move less than the tolerances, and keeps the forced steps as they are. In a copy of the project at commit 9d4faa6, mod_dc at ff_hot over 285 periods took 751.2 s of CPU against 912.5 s without it (the two started together), and other pairs gave 14 to 22% less. The DC record held up: no decision against x2, dc_error_pct 0.0307% against 0.0182% and the mean +0.0075% against -0.0011%. The wake-up did not. At ff_hot t_wake moved from 23.437 us to 27.344 us, integrator 2's common-mode error at the first sample from -4.0 to -3.2 mV to -23.1 to -14.4 mV, integrator 1's from 1.0 to 1.1 mV to 6.2 to 9.3 mV, the bias current's error from under 1e-7% to -0.069 to +0.014%, and the settled spreads from 0.095 and 0.41 mV to 0.58 and 1.5 to 2.1 mV. While the bias and the common modes creep after power-up and reset, each step moves the devices' voltages by less than the tolerances, so the skipped evaluations leave their currents stale and the slow settling goes wrong. Not taken.
+
+## Attempt 4: a smooth step limiter in place of the grid
+
+The window's 36 gaps each put a breakpoint in the solver's way, and ngspice cuts its step at every one. In the copy of 9d4faa6, benches/decision_steps.inc kept breakpoints only at 11, 11.25 and 11.5 ns after the clk edge, and drove 1 pF through 10 Ohm from a B-source sine under a sine envelope, eight cycles from 11 to 16 ns and six from 16 to 22.4 ns, so that the truncation-error control of that capacitor holds the step near 0.08 ns and 0.14 ns there (one step of 0.26 ns at 16 ns). A 40-period mod_dc at tt took 141.9 s of CPU against 183.6 s with the grid (the two started together), with 118 time points a period in the window against 182, and no decision of 34 against x2. The whole 285-period record did not hold: at ff_hot dc_error_pct was 0.0182% with one decision against x2 by 2.28 mV, at tt 0.0185% with none, and at ss_cold 0.0182% with two against x2 by up to 37.3 mV and one bit glitch. A step that the error control sets is held only as well as the control tracks the limiter, not exactly as at a breakpoint, and at two corners the solver stepped past a regeneration again. Not taken.
+
+## CPU readings on this host
+
+The same 40-period mod_dc at tt took 65 to 70 s of CPU in one twenty-minute stretch, 164 to 174 s with eight such runs side by side, 232 to 245 s with four at another time, and 194 s alone later; one settle run took 227 s and then 485 s. The host's speed changes with its load from outside the project, so the CPU figures above compare only runs started together, and a CPU figure of a CI run holds only for that run.
+
 ## State
 
-The fixed window stays as it was. The CPU over budget stays listed in signoff/pending (ci-cpu). What is left to try: trtol lowered only through the decision window (ngspice has no such option, so it would need a run split at each decision), and shorter records where a row allows it.
+The fixed window stays as it was, as do the options. The CPU over budget stays listed in signoff/pending (ci-cpu). What is left to try: trtol lowered only through the decision window (ngspice has no such option, so it would need a run split at each decision), and shorter records where a row allows it.
