@@ -207,7 +207,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - E4
      - The ramp over +-0.6 V gives 0.032% FS at tt. At 0.6937 V the summing node stays 46 mV above ground at ss_cold, where it fell to -16.7 mV with the DAC switches on p1d, and the tail keeps 0.43 V.
    * - E5
-     - Every nominal whole-modulator record of the CI run has no decision against x2 by more than 1 mV; before the fix mod_dc had 26 at tt and mod_ramp 39 (notes/comparator-decision-steps.md). trtol 1 over the whole record gave the same at 2.3 times the CPU, the forced steps at 1.19 to 1.65 times, depending on the bench. Under mismatch the comparator's own offset decides against x2 by up to 25 mV, so those records are read against a threshold fitted to each record (-16.7 to +13.2 mV over the eight offset samples). One decision remains against it in offset samples 4 and 8 (2.6 and 1.4 mV) and in wake-up sample 8, whose 19 decisions give a poor fit; these rows are pending. The offset samples rerun at trtol 1 left sample 8 with two such decisions and sample 4 with none, and decisions of both signs lie mixed over 1.5 to 3 mV around each fitted threshold, so under mismatch the comparator's threshold moves from decision to decision by more than the count's 1 mV margin (notes/mismatch-decisions.md). Four cheaper ways through the decision were measured and not taken (notes/decision-window-cpu.md), so the CI's CPU over its budget stays pending (ci-cpu).
+     - Every nominal whole-modulator record of the CI run has no decision against x2 by more than 1 mV; before the fix mod_dc had 26 at tt and mod_ramp 39 (notes/comparator-decision-steps.md). trtol 1 over the whole record gave the same at 2.3 times the CPU, the forced steps at 1.19 to 1.65 times, depending on the bench. Under mismatch the comparator's own offset decides against x2 by up to 25 mV, so those records are read against a threshold fitted to each record (-16.7 to +13.2 mV over the eight offset samples). One decision remains against it in offset samples 4 and 8 (2.6 and 1.4 mV) and in wake-up sample 8, whose 19 decisions give a poor fit; these rows are pending. The offset samples rerun at trtol 1 left sample 8 with two such decisions and sample 4 with none, and in the three records that keep one, decisions of both signs lie mixed over 1.5 to 3 mV around the fitted threshold, so under mismatch the comparator's threshold moves from decision to decision by more than the count's 1 mV margin (notes/mismatch-decisions.md). Four cheaper ways through the decision were measured and not taken (notes/decision-window-cpu.md), so the CI's CPU over its budget stays pending (ci-cpu).
    * - E6
      - The SNDR of sign(sine plus dither) is within 0.5 dB of its closed form in both bands and its noise a bin within 0.3 dB.
    * - E7
