@@ -16,7 +16,7 @@ The eight offset samples were run again at tt with trtol 1 over the whole record
 
 offset_sigma was 3.562 mV against 3.563 mV, and function_mismatch 0.647% FS against 0.659% FS.
 
-Tighter step control removed sample 4's decision and left sample 8 with two, so these are not the solver's misses alone. Read by listing the decisions nearest the fitted threshold in each record (x2 at the input pair's gates less the threshold, with the bit, the previous bit and the x2 common mode): in the three records that keep a decision against (samples 4 and 8 of the CI run, sample 8 at trtol 1), decisions of both signs lie mixed over a band of about 1.5 to 3 mV around the fitted level, while in sample 4 at trtol 1 they part cleanly there, the nearest 0.31 mV on either side (in sample 8 at trtol 1, bit high at -0.30 mV and bit low at +0.49, +1.37 and +2.32 mV), with either previous bit, and the two against in sample 8 at trtol 1 sit at x2 common modes of 616.0 and 616.4 mV, among those of the decisions around them (615.9 to 618.4 mV). The fitted threshold itself moved by 2.0 and 2.2 mV between the two runs. Under mismatch the comparator's threshold is not one static level within the 1 mV margin of the count: it moves from decision to decision by a few mV, and neither the previous decision nor the common mode explains it.
+Tighter step control removed sample 4's decision and left sample 8 with two, so these are not the solver's misses alone. Read by listing the decisions nearest the fitted threshold in each record (x2 at the input pair's gates less the threshold, with the bit, the previous bit and the x2 common mode): in the three records that keep a decision against (samples 4 and 8 of the CI run, sample 8 at trtol 1), decisions of both signs lie mixed over a band of about 1.5 to 3 mV around the fitted level, while in sample 4 at trtol 1 they part cleanly there, the nearest 0.31 mV on either side (in sample 8 at trtol 1, bit high at -0.30 mV and bit low at +0.49, +1.37 and +2.32 mV), with either previous bit, and the two against in sample 8 at trtol 1 sit at x2 common modes of 616.0 and 616.4 mV, among those of the decisions around them (615.9 to 618.4 mV). The fitted threshold itself moved by 2.0 and 2.2 mV between the two runs. Reading x2 at 1 ns before cclk rises, or 0.5 to 3 ns after it, in place of at the edge, gives the same counts against a threshold fitted to each reading, with the worst miss within 0.3 mV of the table's (a script over the same records), so the input is steady through the decision and what moves lies inside the comparator or in the solver's resolution of it. Under mismatch the comparator's threshold is not one static level within the 1 mV margin of the count: it moves from decision to decision by a few mV, and neither the previous decision nor the common mode explains it.
 
 ## State
 
