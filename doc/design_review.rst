@@ -170,7 +170,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - D1
      - On the schematic wakeup gave 35.2 us (tt), 27.3 us (ss_cold) and 35.2 and 39.1 us (ff_hot, both starts). On the first extracted cell the o2 common mode swung about 25 mV with the 0.3 V input at ff_hot and no band held. The cause was the layout's alphabetical track order, which ran o1p beside o2n (42 fF), o1n beside ibp (15 fF) and cm1s beside cm2s (36 fF). With mirrored pairs and vssa shields (notes/layout-coupling.md) the extracted cell gives 35.2 us (tt), 27.3 us (ss_cold) and 39.1 us (ff_hot), with the o2 common mode within 0.6 mV over the last eight samples (signoff sim runs of the wakeup bench, Gear and then the damped trapezoidal rule, the same 39.06 us).
    * - D2
-     - Steady-state settle on the extracted amplifier, shielded routing, in the CI run named in the README: 0.0100% at ss_cold, 0.0105% at tt and 0.0087% at ff_hot, with integrator 2's bottom plates on p1e (D8) and the step capped at 50 ns (notes/bench-step-cap.md; 0.0113% at ss_cold before the cap). Before p1e it was 0.0138% at ss_cold, on the first extracted layout 0.032%, and on the schematic at ss_cold 0.045%.
+     - Steady-state settle on the extracted amplifier, shielded routing, in the CI run of commit 981e797, before the review repairs E1 to E8 (the README gives this version's figures): 0.0100% at ss_cold, 0.0105% at tt and 0.0087% at ff_hot, with integrator 2's bottom plates on p1e (D8) and the step capped at 50 ns (notes/bench-step-cap.md; 0.0113% at ss_cold before the cap). Before p1e it was 0.0138% at ss_cold, on the first extracted layout 0.032%, and on the schematic at ss_cold 0.045%.
    * - D3
      - Overlap 2.23 ns in all over 11 changes before, 0 after. The charge from refp per change, 0.999 pC before and 1.016 pC after, does not tell the drives apart (dac_charge, tt, schematic).
    * - D4
