@@ -394,11 +394,17 @@ def run_tone(args, vdd):
     bits = record.bits(vdd)[args.skip : args.skip + args.samples]
     fs = 1 / float(np.median(np.diff(record.times)))
 
-    results = [
-        ("fs_hz", fs),
-        ("sndr_db", sndr_db(bits, fs, args.band, args.tone)),
-        ("floor_dbc", floor_dbc(bits, fs, args.floor_band, args.tone)),
-    ]
+    results = [("fs_hz", fs)]
+    if args.band is None:
+        # A tone inside the window's DC skirt (a 4,096-sample record of a
+        # 250 Hz tone at 256 kHz) gives no in-band SNDR: the record's noise
+        # above the tone, from --piece-low to --floor-band, is read instead
+        results.append(("noise_dbfs", noise_dbfs(bits, fs, args.piece_low, args.floor_band)))
+    else:
+        results += [
+            ("sndr_db", sndr_db(bits, fs, args.band, args.tone)),
+            ("floor_dbc", floor_dbc(bits, fs, args.floor_band, args.tone)),
+        ]
     if args.pieces:
         size = bits.size // args.pieces
         for number in range(args.pieces):
@@ -493,10 +499,12 @@ def parser():
     tone = mode("tone", "in-band SNDR and noise floor of a sine record")
     tone.add_argument("--skip", type=skip_count, default=20, metavar="N")
     tone.add_argument("--samples", type=skip_count, default=4096, metavar="N")
-    tone.add_argument("--band", type=float, required=True, metavar="HZ")
+    tone.add_argument("--band", type=float, metavar="HZ",
+                      help="SNDR band, with --tone; without both, noise_dbfs from "
+                      "--piece-low to --floor-band stands in")
     tone.add_argument("--floor-band", type=float, required=True, metavar="HZ",
                       help="band over which the mean noise bin is taken")
-    tone.add_argument("--tone", type=float, required=True, metavar="HZ")
+    tone.add_argument("--tone", type=float, metavar="HZ")
     tone.add_argument("--pieces", type=skip_count, default=0, metavar="N",
                       help="also the noise of N equal pieces of the record, from --piece-low "
                       "to --floor-band, per bin against full scale")
@@ -518,7 +526,10 @@ RUNNERS = {
 
 
 def main(argv=None):
-    args = parser().parse_args(argv)
+    top = parser()
+    args = top.parse_args(argv)
+    if args.mode == "tone" and (args.band is None) != (args.tone is None):
+        top.error("tone: --band and --tone go together")
     READ.clear()
     Record.fit_threshold = args.fit_threshold
     try:

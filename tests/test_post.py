@@ -8,6 +8,7 @@ import pytest
 
 from lightshare.decimate import sinc2_weights
 from lightshare.post import main
+from lightshare.spectrum import noise_dbfs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -835,6 +836,30 @@ def test_tone_floor_rises_with_noise(tmp_path, capsys):
     _, noisy, _ = run(capsys, "tone", "--band", 2000, "--floor-band", 2000, "--tone", 625, noisy_path)
     assert noisy["floor_dbc"] > clean["floor_dbc"] + 10
     assert noisy["sndr_db"] < clean["sndr_db"] - 10
+
+
+def test_tone_in_the_dc_skirt_reads_the_noise_above_it(tmp_path, capsys):
+    # 250 Hz over 4,096 samples at 256 kHz is bin 4, inside the window's DC
+    # skirt: no in-band SNDR, so the noise from --piece-low to --floor-band
+    # stands in, the same figure that spectrum.noise_dbfs gives for the bits
+    path = tone_record(tmp_path, tone_hz=250.0)
+    check_fails(capsys, "tone 250.0 Hz is outside the band", "tone", "--band", 1000,
+                "--floor-band", 4000, "--tone", 250, path)
+    code, values, err = run(capsys, "tone", "--floor-band", 4000, "--pieces", 4,
+                            "--piece-low", 1250, path)
+    assert code == 0, err
+    assert "sndr_db" not in values and "floor_dbc" not in values
+    bits = ideal_loop(0.5 * np.sin(2 * np.pi * 250.0 * np.arange(4116) / 256e3))[20:4116]
+    assert values["noise_dbfs"] == pytest.approx(noise_dbfs(bits, 256e3, 1250, 4000), abs=1e-6)
+    assert values["noise_dbfs"] < -60
+    assert "piece_3_noise_dbfs" in values
+
+
+@pytest.mark.parametrize("given", [["--band", 1000], ["--tone", 250]])
+def test_tone_band_and_tone_go_together(tmp_path, capsys, given):
+    with pytest.raises(SystemExit):
+        main([str(arg) for arg in ["tone", "--floor-band", 4000, *given, tone_record(tmp_path)]])
+    assert "--band and --tone go together" in capsys.readouterr().err
 
 
 def test_tone_needs_the_samples(tmp_path, capsys):

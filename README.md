@@ -51,6 +51,8 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 
 offset_sigma was 1.85 mV in the previous version, read from each record's last window. The spread of the offsets now comes with comparator thresholds of -16.7 to +13.2 mV fitted in the same records, and its cause has not been separated between the comparator's mismatch, the DAC switches on p1e and the reading over every window.
 
+Outside CI, the 256 kHz -6 dBFS tone record at ss_cold (`make tone-slow`, run once on commit 88be9d7, amplifier extracted, other blocks schematic, 2 h 46 min of one core) read no bit off the rails in 4,115 decisions, but one decision went against x2 (-7.33 mV) where the idle latch that holds bit flipped inside a single 25.9 ns solver step, 150.7 ns after the comparator's clock; it is listed in signoff/pending, and doc/design_review.rst (E8) gives the record's noise figures.
+
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
 ![amplifier layout](doc/amp_layout.png)
