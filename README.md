@@ -92,8 +92,6 @@ The modulator benches run the trapezoidal rule damped toward backward Euler (xmu
 
 The whole CI run of commit b73bc3a on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with no other simulation beside it) took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). It passed its 183 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wake-up at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
 
-A later run of the final commit on a clean clone was started but was not finished when this was written, because an earlier run that had been stopped was still writing into the same folder.
-
 ## Not built yet
 
 The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing); runs with R and C moved apart show low R as its cause and high C adding to it, and its slow part follows the o2 common-mode tail that ac_operating_point and loop_operating_point miss on (doc/notes/settle-rc-crossing.md).
