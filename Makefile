@@ -4,7 +4,7 @@ CELLS := amp bias clkgen comparator presetgen tgate tgate_lvt tgate_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost crossings tone tone-slow
+.PHONY: all build main check test signoff clean overrange input-cm o2-load cpu-cost crossings tone tone-slow sweeps
 
 all: build
 
@@ -56,16 +56,70 @@ crossings: build layout
 	-signoff sim sweeps/crossings.toml amp_loop startup tgate clkgen comparator powerdown settle wakeup \
 		--corner $(CROSSINGS) -j 4 --out build/signoff/crossings
 
-# -6 dBFS tone at 1.024 MHz and ss_cold, 4,140 periods at trtol 1: about five
-# hours of one core (2,100 periods took 2 h 27 min beside other runs)
-tone: build layout
-	signoff sim sweeps/modulator_sweeps.toml tone_fast --corner ss_cold
+# -6 dBFS tone records on transistors beside the model on the same input, in
+# octaves from fs/256 to fs/8: tone-slow takes the 256 kHz records at tt and
+# ss_cold, tone those two and the 1.024 MHz record at ss_cold. A record takes
+# two to five hours of one core, so it is made only where its bitstream.txt is
+# missing under build/signoff (delete the folder to make it again).
+# TONE_RECORDS=DIR reads finished records from DIR/tone_slow_tt and so on
+# instead and never starts one there. The model's parameters are measured
+# again at each record's corner, up to half an hour of CPU each.
+TONE_RECORDS ?= build/signoff
+TONE_COMMIT ?=
+tone_record = $(TONE_RECORDS)/$(1)_$(2)/spec/$(1)/$(2)/bitstream.txt
+model_parameters = build/signoff/model_parameters_$(1)/spec/model_parameters/$(1)/parameters.json
+measure_parameters = signoff sim sweeps/modulator_sweeps.toml model_parameters --corner $(1) \
+	--out build/signoff/model_parameters_$(1)
+ifeq ($(TONE_RECORDS),build/signoff)
+make_record = test -s $(call tone_record,$(1),$(2)) || { \
+	signoff sim sweeps/modulator_sweeps.toml $(1) --corner $(2) --out build/signoff/$(1)_$(2) && \
+	git describe --always --dirty > build/signoff/$(1)_$(2)/commit.txt; }
+else
+make_record = test -s $(call tone_record,$(1),$(2)) || { echo "no record $(call tone_record,$(1),$(2))"; exit 1; }
+endif
+compare_record = --record $(call tone_record,$(1),$(2)) $(call model_parameters,$(2))
+TONE_COMPARE := $(PYTHON) -m lightshare.tone_compare $(if $(TONE_COMMIT),--commit "$(TONE_COMMIT)")
 
-# the same tone at 256 kHz (250 Hz, 4,121 periods) at ss_cold, the record in
-# which a latch once held its balance point for a whole phase; several hours
-# of one core
 tone-slow: build layout
-	signoff sim sweeps/modulator_sweeps.toml tone_slow --corner ss_cold
+	$(call make_record,tone_slow,tt)
+	$(call make_record,tone_slow,ss_cold)
+	$(call measure_parameters,tt)
+	$(call measure_parameters,ss_cold)
+	$(TONE_COMPARE) $(call compare_record,tone_slow,tt) $(call compare_record,tone_slow,ss_cold) \
+		--plot build/tone_slow_spectra.png > build/tone_slow_compare.txt; \
+		status=$$?; cat build/tone_slow_compare.txt; exit $$status
+
+tone: build layout
+	$(call make_record,tone_slow,tt)
+	$(call make_record,tone_slow,ss_cold)
+	$(call make_record,tone_fast,ss_cold)
+	$(call measure_parameters,tt)
+	$(call measure_parameters,ss_cold)
+	$(TONE_COMPARE) $(call compare_record,tone_slow,tt) $(call compare_record,tone_slow,ss_cold) \
+		$(call compare_record,tone_fast,ss_cold) --plot doc/tone_spectra.png > build/tone_compare.txt; \
+		status=$$?; cat build/tone_compare.txt; exit $$status
+
+# SNDR against amplitude from the model with every term on, at each corner and
+# speed, with the dynamic range and Schreier's figure of merit; the parameters
+# come from each corner's block benches and the power from the power bench at
+# each corner and speed (1.024 MHz: fast high, 24 periods of reset). signoff
+# sim exits 1 where a power run misses the 256 kHz row's 150 uW, as ff_hot does
+# at 1.024 MHz, so its status is not taken: lightshare.sweeps fails instead
+# where a run left no p_total_uw.
+SWEEP_CORNERS := tt ss_cold ff_hot
+POWER_FAST := --at fast=1 --at fs=1.024meg --at reset_periods=24 --at periods=56
+sweeps: build layout
+	for corner in $(SWEEP_CORNERS); do \
+		$(call measure_parameters,$$corner) || exit 1; \
+		signoff sim signoff/modulator.toml power --corner $$corner --out build/signoff/power_$${corner}_slow; \
+		signoff sim signoff/modulator.toml power --corner $$corner $(POWER_FAST) \
+			--out build/signoff/power_$${corner}_fast; \
+	done
+	$(PYTHON) -m lightshare.sweeps --commit "commit $$(git describe --always --dirty)" \
+		$(foreach corner,$(SWEEP_CORNERS),--parameters $(corner)=$(call model_parameters,$(corner)) \
+		--power $(corner):slow=build/signoff/power_$(corner)_slow \
+		--power $(corner):fast=build/signoff/power_$(corner)_fast) \
+		--plot doc/sndr_vs_amplitude.png > build/sweeps.txt; status=$$?; cat build/sweeps.txt; exit $$status
 
 # CPU seconds of one sample period, by difference: mod_dc at tt on one thread
 # with 60 periods and with none, so that model loading, the operating point
