@@ -20,7 +20,7 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit b73bc3a on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), which gave every figure of the table below as the earlier runs of 598be91, 86ac638 and 88be9d7 did. Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit f81d8a5 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), which gave every figure of the table below as the earlier runs of 598be91, 86ac638, 88be9d7 and b73bc3a did. Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
 
 | row | limit | result | status |
 |---|---|---|---|
@@ -53,6 +53,22 @@ offset_sigma was 1.85 mV in the previous version, read from each record's last w
 
 Outside CI, the 256 kHz -6 dBFS tone record at ss_cold (`make tone-slow`, run once on commit 88be9d7, amplifier extracted, other blocks schematic, 2 h 46 min of one core) read no bit off the rails in 4,115 decisions, but one decision went against x2 (-7.33 mV) where the idle latch that holds bit flipped inside a single 25.9 ns solver step, 150.7 ns after the comparator's clock; it is listed in signoff/pending, and doc/design_review.rst (E8) gives the record's noise figures.
 
+## Behavioural model
+
+The SNDR rows come from the model of the loop in lightshare/model.py (doc/model.md), whose parameters come from block benches at each corner (lightshare/characterise.py and benches/model/). Its bench, `signoff sim sweeps/modulator_sweeps.toml model`, is not in CI yet: its block benches ran to the end at tt but failed at ss_cold and ff_hot (doc/notes/model-bench-corners.md), so sndr and model_agreement stay in signoff/pending. The figures below are from the model with the tt parameters of `signoff sim sweeps/modulator_sweeps.toml model_parameters --corner tt` (circuit of f81d8a5, amplifier extracted, other blocks schematic, 304 s of CPU). The block decks of that run are those of f81d8a5. They are not a run of the whole model bench.
+
+| figure | limit | result (tt) | source |
+|---|---|---|---|
+| sndr, -6 dBFS 253.9 Hz, 1 kHz band, 256 kHz, 65,536 samples, every term on | 70 dB | 80.6 dB | model |
+| sndr_fast, -6 dBFS 1015.6 Hz, 4 kHz band, 1.024 MHz (stretch) | 68 dB | 80.7 dB | model |
+| model_agreement, three DC inputs (-0.4613, 0.1037, 0.6963 V), every settled window | 0.5 % FS | 0.024 % FS | model against the model bench's own three 280-period records on transistors, run by hand with its record decks (1,434 s of CPU, no decision against x2, no bit read off the rails, transistor DC errors 0.014 to 0.023 % FS) |
+| dynamic range, 256 kHz / 1.024 MHz | | 86.4 / 87.5 dB | model (`python3 -m lightshare.sweeps`, the sweep of `make sweeps` at tt alone) |
+| Schreier's figure of merit, 256 kHz / 1.024 MHz | | 157.2 / 161.8 dB | model, with 82.5 and 149.1 uW from the power bench at tt |
+
+The amplifier's in-band noise of 18.8 uV rms (0.1 Hz to 1 kHz, 1/f included) is a .noise estimate, because ngspice has no periodic noise analysis, and it is larger than kT/C (about 8 uV). The clock jitter of 100 ps rms is an assumption about the clock source, not a simulation.
+
+`make tone` compares long tone records on transistors with the model on the same input, noise terms off, in octaves from fs/256 to fs/8. Its comparison (`python3 -m lightshare.tone_compare`), run on the tt record at 256 kHz alone (4,096 samples, circuit of 21e4182) with the tt parameters above, finds the model within 1.6 dB of the transistors in every octave (worst 2 to 4 kHz). That record also has one decision against x2 by 61.6 mV, where the idle latch flipped in a long solver step (doc/notes/tone-slow-tt-latch-flip.md, pending). The 1.024 MHz record at ss_cold (4,096 samples, circuit of 21e4182, 1 h 59 min of one core) read 74.8 dB SNDR in 4 kHz with no decision against x2 and no bit off the rails. The two ss_cold records have not been compared with the model, because the ss_cold parameters failed, and `make sweeps` has run at tt only for the same reason.
+
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 
 ![amplifier layout](doc/amp_layout.png)
@@ -79,10 +95,10 @@ The first command installs the Python packages and runs the main job: the whole 
 | xschem/ | leaf cells: amp, bias, clkgen, comparator, presetgen (end of the amplifier's common-mode preset), tgate, tgate_lvt, tgate_out (wide low-threshold gate of the switches that pass o2 in a loop) |
 | layout/ | the Magic script that draws the amp cell, its plot script and the coupling report of its extraction (`make coupling`) |
 | spice/ | hand-written integrator 1, integrator 2 and the top-level modulator |
-| benches/ | ngspice decks of every specification row, and their shared includes (decision_steps.inc holds the forced time points through each comparator decision and the comparator's noise) |
-| lightshare/ | sinc-squared decimation, SNDR, the post scripts of the benches, and the per-period residuals of the integrators and the comparator in a tone record (residual.py) |
+| benches/ | ngspice decks of every specification row, the model's block decks in benches/model/, and their shared includes (decision_steps.inc holds the forced time points through each comparator decision and the comparator's noise) |
+| lightshare/ | sinc-squared decimation, SNDR, the post scripts of the benches, the per-period residuals of the integrators and the comparator in a tone record (residual.py), the behavioural model (model.py), its block benches' driver (characterise.py), the model bench (model_bench.py), and the tone comparison and sweeps of `make tone` and `make sweeps` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone at 1.024 MHz, tone-slow at 256 kHz) |
+| sweeps/ | longer runs that are make targets rather than CI (overrange, input-cm, o2-load, crossings, tone, tone-slow, sweeps, and the model bench until it joins CI) |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
 | doc/ | design review, notes on design failures, plots |
 
@@ -90,8 +106,8 @@ The first command installs the Python packages and runs the main job: the whole 
 
 The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). Every whole-modulator bench also forces time points 0.25 to 0.4 ns apart through each comparator decision (benches/decision_steps.inc, doc/notes/comparator-decision-steps.md), which costs 1.19 to 1.65 times the CPU of the same record without them, against 2.3 times for trtol 1 over the whole record.
 
-The whole CI run of commit b73bc3a on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with no other simulation beside it) took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). It passed its 183 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wake-up at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
+The whole CI run of commit f81d8a5 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine) took 1 h 4 min 20 s of wall time and 19,357 s of CPU (19,284 s user, 73 s system). It passed its 417 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. It ran beside up to two single-thread block-bench simulations throughout and, for its first 20 minutes, beside the model bench at ss_cold and ff_hot (up to eight more simulations), so its time and CPU are high for its benches, which are those of b73bc3a. The whole CI run of commit b73bc3a, with no other simulation beside it, took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wake-up at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
 
 ## Not built yet
 
-The behavioural model, the wake-up sequencer and the datasheet are not built yet; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing); runs with R and C moved apart show low R as its cause and high C adding to it, and its slow part follows the o2 common-mode tail that ac_operating_point and loop_operating_point miss on (doc/notes/settle-rc-crossing.md).
+The wake-up sequencer and the datasheet are not built yet, and the model bench is not in CI; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing); runs with R and C moved apart show low R as its cause and high C adding to it, and its slow part follows the o2 common-mode tail that ac_operating_point and loop_operating_point miss on (doc/notes/settle-rc-crossing.md).
