@@ -1,9 +1,4 @@
-"""Parameters of the behavioural model, measured on the block benches at one corner.
-
-Runs the decks of benches/model/ on the corner's header and netlist, reads
-their figures and records, and writes parameters.json with a side file that
-names the deck and figure behind every value.
-"""
+"""Parameters of the behavioural model from the block benches of benches/model/ at one corner."""
 
 import argparse
 import json
@@ -423,43 +418,76 @@ def analyse_record(path, first_phase1, stretch, period, vddd, skipped=SKIPPED_PE
     return figures
 
 
-def analyse_swing(up_path, down_path, config, fraction):
+def analyse_swing(up_path, down_path, config, record_out):
     """Largest differential output at which the DC gain is still a tenth of its peak.
 
-    Each half of the sweep runs from the middle outward; the returning
-    output against the tie source gives the closed-loop slope, and with the
-    tie's fraction k the amplifier's own gain.
+    Each half of the sweep runs from the record's state outward; the gain
+    of each step is the change of the output over the change of the
+    amplifier's input, placed at the step's middle output.
     """
     halves = []
     for path in (down_path, up_path):
         data = read_wrdata(path)
         sweep = data[next(iter(data))]
-        o1 = find_column(data, "o1p") - find_column(data, "o1n")
-        o2 = find_column(data, "o2p") - find_column(data, "o2n")
-        halves.append((sweep, o1, o2))
+        output = (find_column(data, "o2p") - find_column(data, "o2n") if config == 1
+                  else find_column(data, "o1p") - find_column(data, "o1n"))
+        amp_in = find_column(data, "ampinp") - find_column(data, "ampinn")
+        halves.append((sweep, output, amp_in))
     sweep = np.concatenate((halves[0][0][::-1], halves[1][0][1:]))
-    o1 = np.concatenate((halves[0][1][::-1], halves[1][1][1:]))
-    o2 = np.concatenate((halves[0][2][::-1], halves[1][2][1:]))
+    output = np.concatenate((halves[0][1][::-1], halves[1][1][1:]))
+    amp_in = np.concatenate((halves[0][2][::-1], halves[1][2][1:]))
+    middle = len(halves[0][0]) - 1
     if len(sweep) < 9 or np.any(np.diff(sweep) <= 0):
         raise BenchError(f"{up_path.name}: the sweep has {len(sweep)} points or does not rise")
-    output = o2 if config == 1 else o1
-    returning = o2 if config == 1 else -o1
-    slope = np.gradient(returning, sweep)
-    gain = -slope / (1 + slope * fraction)
-    middle = len(halves[0][0]) - 1
+    if abs(output[middle] - record_out) > 0.02:
+        raise BenchError(f"{up_path.name}: the sweep starts at {output[middle]:.4f} V, "
+                         f"the record at {record_out:.4f} V")
+    step = np.diff(output)
+    if np.any(step * np.sign(np.median(step)) < -1e-3):
+        raise BenchError(f"{up_path.name}: the output turns back along the sweep "
+                         f"(a point in another DC state)")
+    gain = np.abs(step / np.diff(amp_in))
+    level = np.abs((output[1:] + output[:-1]) / 2)
     peak = float(np.max(gain))
     limits = []
-    for direction in (1, -1):
-        index = middle
-        while 0 <= index + direction < len(gain) and gain[index + direction] >= peak / 10:
+    for first, direction in ((middle, 1), (middle - 1, -1)):
+        index = first
+        while 0 <= index < len(gain) and gain[index] >= peak / 10:
             index += direction
-        if not 0 <= index + direction < len(gain):
+        if not 0 <= index < len(gain):
             raise BenchError(f"{up_path.name}: gain stays above a tenth of its peak to the sweep's end")
-        g0, g1 = gain[index], gain[index + direction]
-        share = (g0 - peak / 10) / (g0 - g1)
-        limits.append(abs(output[index] + share * (output[index + direction] - output[index])))
+        inside = index - direction
+        if not 0 <= inside < len(gain):
+            raise BenchError(f"{up_path.name}: gain is under a tenth of its peak at the record's state")
+        # interpolated in the gain's logarithm between the last step above
+        # a tenth of the peak and the first one under it
+        g0, g1 = math.log(gain[inside]), math.log(max(gain[index], 1e-12 * peak))
+        share = (g0 - math.log(peak / 10)) / (g0 - g1)
+        limits.append(level[inside] + share * (level[index] - level[inside]))
     return {"swing_v": min(limits), "swing_high_v": limits[0], "swing_low_v": limits[1],
             "peak_gain": peak}
+
+
+def comparator_threshold(levels, decisions):
+    """The threshold that the fewest decisions contradict, with the band of mixed decisions.
+
+    decisions are 1 for bit high; the threshold is the middle of the run of
+    candidate thresholds (halfway between neighbouring levels) with the
+    fewest decisions on their wrong side.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if decisions[np.argmin(levels)] > 0.5 or decisions[np.argmax(levels)] < 0.5:
+        raise BenchError("the staircase does not bracket the threshold")
+    unique = np.unique(levels)
+    candidates = (unique[1:] + unique[:-1]) / 2
+    wrong = np.array([np.sum((decisions > 0.5) & (levels < t)) + np.sum((decisions < 0.5) & (levels > t))
+                      for t in candidates])
+    best = candidates[wrong == wrong.min()]
+    high_levels = levels[decisions > 0.5]
+    low_levels = levels[decisions < 0.5]
+    return {"threshold_v": float(np.median(best)), "contradicting": int(wrong.min()),
+            "band_low_v": float(high_levels.min()), "band_high_v": float(low_levels.max())}
 
 
 # checks against what the circuit should give
@@ -556,21 +584,32 @@ def characterise(work, jitter):
     check_range("cf2/ci2", checks["b2"], 0.038, 0.045, "drawn for 0.04")
 
     # comparator
-    offset = parse_figures(logs["comparator_offset.sp"], "comparator_offset.sp",
-                           ["offset_v", "memory_v", "threshold_after_low_v", "threshold_after_high_v"])
+    count = int(parse_figures(logs["comparator_offset.sp"], "comparator_offset.sp",
+                              ["decisions"])["decisions"])
+    names = [f"level_{k}_v" for k in range(count)] + [f"decision_{k}" for k in range(count)]
+    staircase = parse_figures(logs["comparator_offset.sp"], "comparator_offset.sp", names)
+    levels = [staircase[f"level_{k}_v"] for k in range(count)]
+    decisions = [staircase[f"decision_{k}"] for k in range(count)]
+    offset = comparator_threshold(levels, decisions)
+    after = {}
+    for previous in (0, 1):
+        picked = [k for k in range(1, count) if decisions[k - 1] == previous]
+        after[previous] = comparator_threshold([levels[k] for k in picked],
+                                               [decisions[k] for k in picked])["threshold_v"]
     noise = parse_figures(logs["comparator_noise.sp"], "comparator_noise.sp",
                           ["sigma_v", "integration_s", "density_1ghz_v"])
-    parameters["comparator"] = {"offset_v": offset["offset_v"], "noise_v_rms": noise["sigma_v"]}
+    parameters["comparator"] = {"offset_v": offset["threshold_v"], "noise_v_rms": noise["sigma_v"]}
     sources["comparator.offset_v"] = (
-        f"comparator_offset.sp offset_v, mean of threshold_after_low_v = "
-        f"{offset['threshold_after_low_v']:.3e} V and threshold_after_high_v = "
-        f"{offset['threshold_after_high_v']:.3e} V (25 uV staircase, previous-bit memory_v = "
-        f"{offset['memory_v']:.3e} V, not a parameter)")
+        f"comparator_offset.sp: the threshold that the fewest of its {count} decisions contradict "
+        f"({offset['contradicting']}), 25 uV staircase up and down; decisions mixed from "
+        f"{offset['band_low_v'] * 1e6:.0f} to {offset['band_high_v'] * 1e6:.0f} uV; "
+        f"{after[0] * 1e6:.1f} uV after a low bit and {after[1] * 1e6:.1f} uV after a high one "
+        f"(not parameters)")
     sources["comparator.noise_v_rms"] = (
         f"comparator_noise.sp sigma_v, white input density {noise['density_1ghz_v']:.3e} V/rtHz "
         f"over 1/(2T), T = integration_s = {noise['integration_s']:.3e} s (estimate, .noise of "
         f"the input stage)")
-    check_range("comparator.offset_v", offset["offset_v"], -2e-3, 2e-3, "nominal, no mismatch")
+    check_range("comparator.offset_v", offset["threshold_v"], -2e-3, 2e-3, "nominal, no mismatch")
     check_range("comparator.noise_v_rms", noise["sigma_v"], 0.1e-3, 2e-3,
                 "0.37 to 0.87 mV over the corners in doc/notes/comparator-balance-noise.md")
 
@@ -584,11 +623,11 @@ def characterise(work, jitter):
         for config in (1, 2):
             amp_names += [f"op_error_{config}_{index}_mv", f"op_attempt_{config}_{index}",
                           f"gain_{config}_{index}",
-                          f"loop_dc_{config}_{index}", f"beta_30k_{config}_{index}",
-                          f"beta_100k_{config}_{index}", f"beta_300k_{config}_{index}",
+                          f"loop_dc_{config}_{index}", f"beta_100k_{config}_{index}",
+                          f"beta_300k_{config}_{index}", f"beta_1m_{config}_{index}",
                           f"pm_{config}_{index}_deg", f"crossover_{config}_{index}_hz",
                           f"node_rest_{config}_{index}_f", f"node_rest_300k_{config}_{index}_f",
-                          f"port_open_{config}_{index}_f", f"swing_fraction_{config}_{index}"]
+                          f"port_open_{config}_{index}_f", f"record_out_{config}_{index}_v"]
         amp_names += [f"noise_{index}_v_rms", f"noise_density_1hz_{index}_v",
                       f"noise_density_band_{index}_v", f"first_phase1_{index}_s",
                       f"noise_gain_100hz_{index}", f"ac_gain_100hz_{index}", f"stretch_{index}_s",
@@ -610,9 +649,9 @@ def characterise(work, jitter):
                         amp[f"op_error_{config}_{index}_mv"], 0, 20,
                         "a wrong DC state of the tied network is hundreds of mV off the record; "
                         "the o2 common-mode tail of ac_operating_point leaves about 10 mV")
-            spread = abs(amp[f"beta_30k_{config}_{index}"] / amp[f"beta_300k_{config}_{index}"] - 1)
-            check_range(f"amp_phases.sp beta_30k/beta_300k - 1, config {config}, {setting}",
-                        spread, 0, 0.02, "the feedback factor must be flat between the ties "
+            spread = abs(amp[f"beta_300k_{config}_{index}"] / amp[f"beta_1m_{config}_{index}"] - 1)
+            check_range(f"amp_phases.sp beta_300k/beta_1m - 1, config {config}, {setting}",
+                        spread, 0, 0.01, "the feedback factor must be flat between the ties "
                         "and the crossover")
 
         values["gain_two_stage"] = amp[f"gain_1_{index}"]
@@ -630,8 +669,8 @@ def characterise(work, jitter):
         for phase, config in ((1, 1), (2, 2)):
             sources[f"{where}.loop_gain_phase{phase}"] = (
                 f"amp_phases.sp loop_dc_{config}_{index}: gain_{config}_{index} times the Tian "
-                f"feedback factor beta_100k_{config}_{index} = "
-                f"{amp[f'beta_100k_{config}_{index}']:.5f} (crossover "
+                f"feedback factor beta_300k_{config}_{index} = "
+                f"{amp[f'beta_300k_{config}_{index}']:.5f} (crossover "
                 f"{amp[f'crossover_{config}_{index}_hz'] / 1e6:.3g} MHz, margin "
                 f"{amp[f'pm_{config}_{index}_deg']:.3g} deg)")
         check_range(f"{where}.gain_two_stage", values["gain_two_stage"], 10 ** (90 / 20),
@@ -662,13 +701,13 @@ def characterise(work, jitter):
         for config, key in ((1, "swing_o2_v"), (2, "swing_o1_v")):
             swing = analyse_swing(work / f"swing_{config}_{index}_up.txt",
                                   work / f"swing_{config}_{index}_down.txt",
-                                  config, amp[f"swing_fraction_{config}_{index}"])
+                                  config, amp[f"record_out_{config}_{index}_v"])
             values[key] = swing["swing_v"]
             output = "o2" if config == 1 else "o1"
             sources[f"{where}.{key}"] = (
                 f"amp_phases.sp swing_{config}_{index}_up.txt and _down.txt: DC sweep of the tie "
-                f"source at the phase-{config} state, smaller of |{output}| where the DC gain falls "
-                f"to a tenth "
+                f"source from the phase-{config} state in 0.1 V steps of {output}, smaller of |{output}| "
+                f"where the gain of a step, d{output} over the amplifier input's change, falls to a tenth "
                 f"of its peak ({swing['peak_gain']:.4g}): {swing['swing_high_v']:.4f} V and "
                 f"{swing['swing_low_v']:.4f} V")
             ratio = swing["peak_gain"] / amp[f"gain_{config}_{index}"]
@@ -807,12 +846,32 @@ def main(argv=None):
     except (BenchError, OSError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    for name, value in flatten("param", parameters):
-        if name != "param_corner":
-            print(f"{name} = {value}")
-    for name, value in flatten("check", checks):
-        print(f"{name} = {value}")
+    for name, value in printed(parameters):
+        print(f"{name} = {value:.6g}")
     return 0
+
+
+# units of the printed figures, so that each reads with its prefix
+PRINTED_UNITS = (("_v_per_s", "_v_per_us", 1e-6), ("_v_rms", "_uv_rms", 1e6),
+                 ("_s_rms", "_ps_rms", 1e12),
+                 ("offset_v", "offset_uv", 1e6), ("swing_o1_v", "swing_o1_mv", 1e3),
+                 ("swing_o2_v", "swing_o2_mv", 1e3), ("_s", "_ns", 1e9), ("_f", "_ff", 1e15),
+                 ("_hz", "_khz", 1e-3))
+
+
+def printed(parameters):
+    """Parameters as param_NAME figures, settings without their prefix, in prefixed units."""
+    for name, value in flatten("param", parameters):
+        if name == "param_corner":
+            continue
+        name = name.replace("param_settings_", "param_")
+        if name.startswith("param_capacitors_f_"):
+            name = name.replace("_f_", "_") + "_f"
+        for suffix, unit, scale in PRINTED_UNITS:
+            if name.endswith(suffix):
+                name, value = name[: -len(suffix)] + unit, value * scale
+                break
+        yield name, value
 
 
 if __name__ == "__main__":

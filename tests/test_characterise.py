@@ -208,25 +208,56 @@ def test_ringing_does_not_shorten_the_time_constant():
 
 
 def test_swing_of_a_saturating_amplifier(tmp_path):
-    gain, limit, fraction = 1e4, 0.6, 1e-4
-    span = 3 / gain
+    gain, limit = 1e4, 0.6
     paths = []
-    for name, end in (("up", span), ("down", -span)):
-        tap = np.linspace(0, end, 16)
-        # o = f(tap + k o) with a tanh output stage of slope -A, solved by Newton
-        output = np.zeros_like(tap)
-        for _ in range(100):
-            drive = -gain * (tap + fraction * output) / limit
-            residual = output - limit * np.tanh(drive)
-            output -= residual / (1 + gain * fraction / np.cosh(drive) ** 2)
-        rows = ["v-sweep v(o1p) v(o1n) v(o2p) v(o2n)"]
-        for x, o in zip(tap + 0.5, output):
-            rows.append(f"{x:.12e} 0.65 0.65 {0.65 + o / 2:.12e} {0.65 - o / 2:.12e}")
+    for name, end in (("up", 0.5), ("down", -0.5)):
+        tap = np.linspace(0, end, 41)
+        # o = f(tap + o / 2), a tanh output stage of slope -A, solved by bisection
+        low, high = np.full_like(tap, -limit), np.full_like(tap, limit)
+        for _ in range(200):
+            output = (low + high) / 2
+            above = output - limit * np.tanh(-gain * (tap + output / 2) / limit) > 0
+            high = np.where(above, output, high)
+            low = np.where(above, low, output)
+        amp_in = tap + output / 2
+        rows = ["v-sweep v(o1p) v(o1n) v(o2p) v(o2n) v(ampinp) v(ampinn)"]
+        for x, o, a in zip(tap + 0.5, output, amp_in):
+            rows.append(f"{x:.12e} 0.65 0.65 {0.65 + o / 2:.12e} {0.65 - o / 2:.12e} "
+                        f"{0.5 + a / 2:.15e} {0.5 - a / 2:.15e}")
         path = tmp_path / f"swing_1_0_{name}.txt"
         path.write_text("\n".join(rows) + "\n")
         paths.append(path)
-    result = characterise.analyse_swing(paths[0], paths[1], 1, fraction)
+    result = characterise.analyse_swing(paths[0], paths[1], 1, 0.0)
     # tanh falls to a tenth of its slope where cosh^2 = 10
     expected = limit * math.tanh(math.acosh(math.sqrt(10)))
     assert result["peak_gain"] == pytest.approx(gain, rel=0.05)
     assert result["swing_v"] == pytest.approx(expected, rel=0.05)
+
+
+def test_comparator_threshold_of_a_clean_staircase():
+    levels = list(np.arange(-10, 11) * 25e-6) + list(np.arange(10, -11, -1) * 25e-6)
+    decisions = [1 if level > 30e-6 else 0 for level in levels]
+    result = characterise.comparator_threshold(levels, decisions)
+    assert result["threshold_v"] == pytest.approx(37.5e-6)
+    assert result["contradicting"] == 0
+
+
+def test_comparator_threshold_of_mixed_decisions():
+    # decisions that alternate over a band, as at tt, centre on it
+    levels = list(np.arange(-10, 11) * 25e-6)
+    decisions = [0] * 7 + [1, 0, 1, 0, 1, 0, 1] + [1] * 7
+    result = characterise.comparator_threshold(levels, decisions)
+    assert -50e-6 <= result["threshold_v"] <= 50e-6
+    assert result["contradicting"] == 3
+    with pytest.raises(BenchError, match="bracket"):
+        characterise.comparator_threshold(levels, [1] * len(levels))
+
+
+def test_printed_figures_carry_their_prefix():
+    printed = dict(characterise.printed(complete_parameters()))
+    assert "param_corner" not in printed
+    assert printed["param_capacitors_cs1_ff"] == pytest.approx(2000)
+    assert printed["param_jitter_ps_rms"] == pytest.approx(100)
+    assert printed["param_slow_tau_phase1_ns"] == pytest.approx(1e9)
+    assert printed["param_fast_swing_o2_mv"] == pytest.approx(1e3)
+    assert printed["param_slow_fs_khz"] == pytest.approx(256)

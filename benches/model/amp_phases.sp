@@ -30,7 +30,8 @@ amp_phases: the shared amplifier in both configurations with its real networks, 
 * the bit moves 8 ns after each clk rise: after p2d has opened the DAC
 * capacitor of integrator 2 and before p1e closes both DAC sides
 .param t_bit={t_first+8n}
-.csparam t_stop={t_stop} t_first={t_first} t_stretch={t_stretch} period={period} vddd={vddd}
+.param r_sum=1e8
+.csparam t_stop={t_stop} t_first={t_first} t_stretch={t_stretch} period={period} vddd={vddd} r_sum={r_sum}
 
 * supplies, references and input
 Vdda vdda 0 {vdd}
@@ -62,9 +63,9 @@ Vfast fast_src 0 {fast*vddd}
 Rfast fast_src fast 100
 
 * DAC bit: low through reset, as the comparator's reset leaves it, then
-* high with one low period in eight from the second running period; each
-* line is a step and a pulse train in series, so that the swing ramp can
-* hold them at their DC levels
+* high with one low period in eight from the second running period. Each
+* line is a step and a pulse train in series, whose DC levels give the bit
+* of the phase under test to the operating points.
 Vbit1 bit_src bit_pulse DC {vddd} PWL(0 0 {t_bit} 0 {t_bit+edge} {vddd})
 Vbit2 bit_pulse 0 DC 0 PULSE(0 {-vddd} {t_bit+period} {edge} {edge} {period-edge} {8*period})
 Vbitb1 bitb_src bitb_pulse DC 0 PWL(0 {vddd} {t_bit} {vddd} {t_bit+edge} 0)
@@ -113,13 +114,15 @@ Vcm2 cm2s cm2g 0
 
 * Bench-only ties of the nodes that only capacitors hold at DC, open
 * (1e18 Ohm) in the transient and set before each operating point from the
-* record. The summing nodes are tied to tap, a copy of the returning output
-* scaled by k, and each CMFB sense node to the common mode of its outputs:
-* both are controlled sources, so that the ties load no amplifier output.
-* A tie from an output, as in benches/amp_network.inc, lowered the
-* one-stage gain by the tie's share of the output resistance. The ties
-* make no noise, because at 0.1 Hz a 1 GOhm tie on a summing node would
-* outweigh the amplifier.
+* record. The summing nodes are tied to tap, a copy of half the returning
+* output, and each CMFB sense node to the common mode of its outputs: both
+* are controlled sources, so that the ties load no amplifier output. A tie
+* from an output, as in benches/amp_network.inc, lowered the one-stage gain
+* by the tie's share of the output resistance
+* (doc/notes/characterise-tie-loading.md). The summing-node ties are
+* 100 MOhm, not 1 GOhm: at ff_hot the open switches leak tens of pA into
+* each, which a 1 GOhm tie turns into millivolts. No tie makes noise,
+* because at 0.1 Hz a tie on a summing node would outweigh the amplifier.
 Rtap ainp tap 1e18 noisy=0
 Vtapref tapref 0 DC 0 PWL(0 0 1 0)
 Etap1 tap1 tapref o2p 0 0
@@ -154,7 +157,14 @@ Rtb2p xint2.b2p tb2p 1e18 noisy=0
 Vtb2p tb2p 0 0
 Rtb2n xint2.b2n tb2n 1e18 noisy=0
 Vtb2n tb2n 0 0
-* the hold flip-flop has two DC states, and the bias core a zero-current one
+* The hold flip-flop has two DC states, and the bias core a zero-current one.
+* hold itself is tied as well: with its flip-flop tied alone, the DC state
+* at the end of the stretched phase 1 came out with hold high at ff_hot,
+* which parked the summing nodes and preset the amplifier.
+Rthold hold thold 1e18 noisy=0
+Vthold thold 0 0
+Rtholdb holdb tholdb 1e18 noisy=0
+Vtholdb tholdb 0 0
 Rtmq xclk.mq tmq 1e18 noisy=0
 Vtmq tmq 0 0
 Rtsq xclk.sq tsq 1e18 noisy=0
@@ -193,7 +203,7 @@ Vtibn tibn 0 0
 .nodeset v(xint2.s2p)={ns_int2_s2p} v(xint2.s2n)={ns_int2_s2n} v(xint2.f2p)={ns_int2_f2p} v(xint2.f2n)={ns_int2_f2n}
 .nodeset v(xclk.mq)={ns_clk_mq} v(xclk.mqb)={ns_clk_mqb} v(xclk.sq)={ns_clk_sq} v(xclk.sqb)={ns_clk_sqb}
 
-.save v(clk) v(p1) v(p1e) v(p2) v(p2d) v(bit)
+.save v(clk) v(p1) v(p1e) v(p2) v(p2d) v(bit) v(hold) v(holdb)
 + v(ainp) v(ainn) v(ampinp) v(ampinn) v(o1p) v(o1n) v(o2p) v(o2n) v(cm1s) v(cm2s)
 + v(x2p) v(x2n) v(vcmi) v(ibp) v(ibn) v(dacp) v(dacn) v(tapref)
 + v(xamp.rzp) v(xamp.rzn) v(xamp.tail) v(xamp.foldp) v(xamp.foldn) v(xamp.topp) v(xamp.topn)
@@ -258,6 +268,8 @@ foreach setting 0 1
     end
     let t{$config} = time[at]
     let v{$config}_bit_high = v(bit)[at] gt vddd/2
+    let v{$config}_hold = v(hold)[at]
+    let v{$config}_holdb = v(holdb)[at]
   end
   echo "time_end1_{$setting}_s = $&t1"
   echo "time_end2_{$setting}_s = $&t2"
@@ -312,9 +324,10 @@ foreach setting 0 1
 
     * Ties: each summing node follows half its returning output, each sense
     * node the common mode of its outputs, offset to the record; 100 MOhm on
-    * the plates that float in this phase, 10 kOhm on the latch nodes
-    alter rtap = 1e9
-    alter rtan = 1e9
+    * the plates that float in this phase, 10 kOhm on the latch nodes and
+    * 100 Ohm on hold, which overrides its driver
+    alter rtap = $&r_sum
+    alter rtan = $&r_sum
     alter rtc1 = 1e8
     alter rtc2 = 1e8
     if $config = 1
@@ -358,6 +371,12 @@ foreach setting 0 1
     alter vtc2 dc = value
     alter rtmq = 1e4
     alter rtsq = 1e4
+    alter rthold = 100
+    alter rtholdb = 100
+    let value = {$rec}_hold
+    alter vthold dc = value
+    let value = {$rec}_holdb
+    alter vtholdb dc = value
     let value = {$rec}_clk_mq
     alter vtmq dc = value
     let value = {$rec}_clk_sq
@@ -383,14 +402,14 @@ foreach setting 0 1
     foreach attempt 1 2 3
       if $op_held = 0
         if $attempt = 1
-          option gminsteps=0
+          option gminsteps=0 noopiter=0
           optran 1 1 1 10u 1m 0
         end
         if $attempt = 2
-          option gminsteps=1
+          option gminsteps=1 noopiter
         end
         if $attempt = 3
-          option gminsteps=0
+          option gminsteps=0 noopiter
           optran 1 1 1 100u 1 0
         end
         op
@@ -441,17 +460,18 @@ foreach setting 0 1
     meas ac phase_cross find loop_phase at=f_cross
     let pm = 180 + phase_cross - 360*floor((phase_cross + 270)/360)
 
-    * Below about 10 kHz the ties, not the capacitors, close the loop, so
-    * the feedback factor is read well above them and below the crossover
+    * At low frequencies the ties, not the capacitors, close the loop
+    * (2.6% of the one-stage feedback at 30 kHz, 0.3% at 300 kHz), so the
+    * feedback factor is read at 300 kHz, well below the crossover
     let beta = loop_mag/gain_mag
-    meas ac beta_30k find beta at=30e3
     meas ac beta_100k find beta at=100e3
     meas ac beta_300k find beta at=300e3
-    let loop_dc = gain_dc*beta_100k
+    meas ac beta_1m find beta at=1e6
+    let loop_dc = gain_dc*beta_300k
     echo "gain_{$config}_{$setting} = $&gain_dc"
-    echo "beta_30k_{$config}_{$setting} = $&beta_30k"
     echo "beta_100k_{$config}_{$setting} = $&beta_100k"
     echo "beta_300k_{$config}_{$setting} = $&beta_300k"
+    echo "beta_1m_{$config}_{$setting} = $&beta_1m"
     echo "loop_dc_{$config}_{$setting} = $&loop_dc"
     echo "loop_tied_1hz_{$config}_{$setting} = $&loop_1hz"
     echo "crossover_{$config}_{$setting}_hz = $&f_cross"
@@ -461,8 +481,8 @@ foreach setting 0 1
     * the loop and the tie, over the node voltage, differential half
     * circuit; and the port current of the other integrator, whose switch
     * is open, which the other configuration's figure leaves out
-    let tie_p = (v(ainp) - v(tap))/1e9
-    let tie_n = (v(ainn) - v(tan))/1e9
+    let tie_p = (v(ainp) - v(tap))/r_sum
+    let tie_n = (v(ainn) - v(tan))/r_sum
     if $config = 1
       let active_p = i(vport1p)
       let active_n = i(vport1n)
@@ -511,46 +531,57 @@ foreach setting 0 1
       setplot $ac_plot
     end
 
-    * Swing: the summing nodes follow the returning output at k = 1/A, so
-    * that the DC loop gain near the middle is about 1 and the amplifier's
-    * own gain can be read from the slope of the output against tapref,
-    * swept across the whole output range (o2 reaches further) in steps of
-    * about 0.1 V. Each half
-    * starts from the middle, where the DC solution is the one above. Newton
-    * alone takes thousands of iterations from one point to the next, so the
-    * points go through gmin stepping, which the smooth curve and its peak
-    * against the AC gain check.
-    let k = 1/gain_dc
-    let span = (3 + 2*($config = 1))/gain_dc
-    if $config = 1
-      alter etap1 gain = k
-      alter etan1 gain = k
-      let tap_mid = {$rec}_ainp - k*{$rec}_o2p
-      let value = {$rec}_ainn - k*{$rec}_o2n
-    else
-      alter etap2 gain = k
-      alter etan2 gain = k
-      let tap_mid = {$rec}_ainp - k*{$rec}_o1n
-      let value = {$rec}_ainn - k*{$rec}_o1p
+    * Swing: tapref is swept from the middle outward in steps that move the
+    * returning output by 0.1 V, with the ties of the operating point, and
+    * the amplifier's own gain is read from its output against its input
+    * between neighbouring points. A tie of k = 1/A, which would read the
+    * gain from the output alone, left no DC solution that any stepping
+    * method found at ss_cold. Newton alone takes thousands of iterations
+    * from one point to the next, so the points go through gmin stepping;
+    * where that starts a half in another DC state, the half is swept again
+    * with source stepping at every point, at about three times the CPU.
+    let tap_mid = {$rec}_ainp - 0.5*{$rec}_o2p
+    let span = 0.85
+    let record_out = {$rec}_o2p - {$rec}_o2n
+    if $config = 2
+      let tap_mid = {$rec}_ainp - 0.5*{$rec}_o1n
+      let span = 0.45
+      let record_out = {$rec}_o1p - {$rec}_o1n
     end
-    alter vtanref dc = value
-    echo "swing_fraction_{$config}_{$setting} = $&k"
-    let sweep_up = tap_mid + span
-    let sweep_down = tap_mid - span
-    let step_up = 0.2/gain_dc
-    let step_down = -0.2/gain_dc
+    echo "record_out_{$config}_{$setting}_v = $&record_out"
+    set record_out = "$&record_out"
     * the limits are kept as variables, because each analysis leaves the
     * vectors behind in its own plot
+    let sweep_upper = tap_mid + span
+    let sweep_lower = tap_mid - span
     set sweep_mid = "$&tap_mid"
-    set sweep_up = "$&sweep_up"
-    set sweep_down = "$&sweep_down"
-    set step_up = "$&step_up"
-    set step_down = "$&step_down"
-    option gminsteps=1
-    dc vtapref $sweep_mid $sweep_up $step_up
-    wrdata swing_{$config}_{$setting}_up.txt v(o1p) v(o1n) v(o2p) v(o2n)
-    dc vtapref $sweep_mid $sweep_down $step_down
-    wrdata swing_{$config}_{$setting}_down.txt v(o1p) v(o1n) v(o2p) v(o2n)
+    set sweep_upper = "$&sweep_upper"
+    set sweep_lower = "$&sweep_lower"
+    foreach direction 1 -1
+      if $direction > 0
+        set half = up
+        set sweep_end = $sweep_upper
+        set sweep_step = 0.05
+      else
+        set half = down
+        set sweep_end = $sweep_lower
+        set sweep_step = -0.05
+      end
+      option gminsteps=1
+      dc vtapref $sweep_mid $sweep_end $sweep_step
+      if $config = 1
+        let first_out = v(o2p)[0] - v(o2n)[0]
+      else
+        let first_out = v(o1p)[0] - v(o1n)[0]
+      end
+      if abs(first_out - $record_out) > 0.02
+        echo "swing_{$config}_{$setting}_{$half}: gmin stepping started in another state, swept again"
+        option gminsteps=0
+        dc vtapref $sweep_mid $sweep_end $sweep_step
+      end
+      wrdata swing_{$config}_{$setting}_{$half}.txt v(o1p) v(o1n) v(o2p) v(o2n) v(ampinp) v(ampinn)
+    end
+    option gminsteps=0
   end
 end
 .endc

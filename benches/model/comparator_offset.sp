@@ -1,12 +1,12 @@
-comparator_offset: switching threshold of the nominal comparator after each previous bit, from its decisions on a rising and a falling staircase of x2
+comparator_offset: decisions of the nominal comparator on a rising and a falling staircase of x2, for its switching threshold
 * x2 reaches the floating output plates of Ci2 through 1 kOhm and the
 * phase-2 output switch, as in benches/comparator.sp, and the comparator
 * decides with the plates floating. The bench clock is faster than the
 * modulator's: the StrongARM precharges completely in each low half and the
-* SR latch holds bit between decisions. The threshold still moves with the
-* bit held from the previous decision (at tt, decisions alternate between
-* about -95 and +105 uV), so a threshold is read for each previous bit and
-* the offset is their mean.
+* SR latch holds bit between decisions. The decisions still depend on the
+* bits before them (at tt they alternate from -95 to +105 uV, at ss_cold
+* they are mixed over -125 to +150 uV), so the deck prints every decision
+* and lightshare.characterise fits one threshold to all of them.
 .param period=100n edge=0.5n t_first=100n cm=0.65
 * 49 levels 25 uV apart, from -600 uV up and back down, one decision each
 .param step=25u levels=49 span={(levels-1)*step/2}
@@ -63,70 +63,22 @@ set numdgt=10
 tran 0.1n $&t_stop 0 1n
 let half = vddd/2
 
-* bit just before each next sampling phase
+* bit just before each next sampling phase; decision k sees -span + k*step
+* on the way up, then the same levels back down
 let count = 2*levels
-let high = vector(count)*0
 let k = 0
 while k < count
   let t_read = t_first + (k + 1)*period - 8e-9
   meas tran bit_now find v(bit) at=$&t_read
-  let high[k] = bit_now gt half
-  let k = k + 1
-end
-
-* For each previous bit, the highest level decided low and the lowest
-* decided high; the threshold lies between them. A level within a few uV
-* of a threshold can go either way, so the two may meet at one level, but
-* a decision on the wrong side of another level stops the bench.
-* Decision k sees -span + k*step on the way up, then the same levels down.
-let low_max_0 = -1
-let high_min_0 = 1
-let low_max_1 = -1
-let high_min_1 = 1
-let k = 1
-while k < count
+  let high = bit_now gt half
   let level = -span + k*step
   if k >= levels
     let level = -span + (2*levels - 1 - k)*step
   end
-  let now = high[k]
-  let before = high[k - 1]
-  if before < 0.5
-    if now < 0.5
-      let low_max_0 = max(low_max_0, level)
-    else
-      let high_min_0 = min(high_min_0, level)
-    end
-  else
-    if now < 0.5
-      let low_max_1 = max(low_max_1, level)
-    else
-      let high_min_1 = min(high_min_1, level)
-    end
-  end
+  echo "level_{$&k}_v = $&level"
+  echo "decision_{$&k} = $&high"
   let k = k + 1
 end
-echo "low_max_after_low_v = $&low_max_0"
-echo "high_min_after_low_v = $&high_min_0"
-echo "low_max_after_high_v = $&low_max_1"
-echo "high_min_after_high_v = $&high_min_1"
-let bracket_0 = (low_max_0 gt -span)*(high_min_0 lt span)*(low_max_0 le high_min_0)
-let bracket_1 = (low_max_1 gt -span)*(high_min_1 lt span)*(low_max_1 le high_min_1)
-if bracket_0 < 0.5
-  echo "Error: no single threshold after a low bit within +-span"
-  quit 1
-end
-if bracket_1 < 0.5
-  echo "Error: no single threshold after a high bit within +-span"
-  quit 1
-end
-let threshold_0 = (low_max_0 + high_min_0)/2
-let threshold_1 = (low_max_1 + high_min_1)/2
-let offset = (threshold_0 + threshold_1)/2
-let memory = (threshold_1 - threshold_0)/2
-echo "threshold_after_low_v = $&threshold_0"
-echo "threshold_after_high_v = $&threshold_1"
-echo "memory_v = $&memory"
-echo "offset_v = $&offset"
+echo "decisions = $&count"
 .endc
 .end

@@ -19,7 +19,7 @@ Each phase then settles from where it starts toward the value above, by Malcovat
 | term | what it adds | parameter source |
 |---|---|---|
 | gain | leak of each integrator from the DC loop gain T0 of its configuration | Tian loop gain at the settled operating point (benches/model/amp_phases.sp) |
-| settling | tau, slew rate and settle time of each phase | settled transient of the same deck, clock edges from benches/model/clock_phases.sp |
+| settling | tau, slew rate and settle time of each phase | settled transient of the same deck, with the clock generator's own edges |
 | carry | Cp times the previous phase's input error, and the kicks | AC input node of the same deck, open-loop gains, transient |
 | ktc | 4kT/Cs1 a period at the input, 4kT/Cs2 and 4kT/Cf2 at integrator 2 | capacitors by AC of the integrators' own MIM instance lines, corner temperature |
 | amp_noise | white input noise with the amplifier's in-band power | .noise of the phase-1 configuration, 0.1 Hz to the band edge (an estimate, because ngspice has no periodic noise analysis) |

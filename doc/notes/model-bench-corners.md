@@ -13,6 +13,10 @@ At tt the same benches ran to the end (`signoff sim sweeps/modulator_sweeps.toml
 
 Not found yet. The comparator's decisions within a few hundred microvolts of balance carry the solver's step as well as the circuit, which the decisions rows of the whole-modulator benches meet too (notes/comparator-decision-steps.md). The ff_hot loop gain and the stalled operating point at tt point at the amplifier deck's AC set-up from its settled transient.
 
+## Fix
+
+The block decks were changed after f81d8a5 (doc/notes/characterise-*.md): the comparator's threshold is now the one that the fewest of its decisions contradict, with the thresholds after a low and after a high bit kept beside it, and the amplifier deck's operating point is retried and checked (hold had come out high in the ff_hot operating point). With those decks `signoff sim sweeps/modulator_sweeps.toml model_parameters` ran to the end at tt, ss_cold and ff_hot (303, 333 and 352 s of CPU). The whole model bench has not been run again with them.
+
 ## State
 
-The model bench stays out of signoff/modulator.toml, and sndr, model_agreement and the model's fault stay in signoff/pending (model-bench). The tt figures in the README come from the tt parameters and the bench's own records run by hand, and are not a run of the whole bench.
+The model bench stays out of signoff/modulator.toml until a whole run of it passes at every corner, and sndr, model_agreement and the model's fault stay in signoff/pending (model-bench). The tt figures in the README come from the tt parameters and the bench's own records run by hand, and are not a run of the whole bench.
