@@ -63,7 +63,7 @@ crossings: build layout
 # missing under build/signoff (delete the folder to make it again).
 # TONE_RECORDS=DIR reads finished records from DIR/tone_slow_tt and so on
 # instead and never starts one there. The model's parameters are measured
-# again at each record's corner, up to half an hour of CPU each.
+# again at each record's corner, five to ten minutes of CPU each.
 TONE_RECORDS ?= build/signoff
 TONE_COMMIT ?=
 tone_record = $(TONE_RECORDS)/$(1)_$(2)/spec/$(1)/$(2)/bitstream.txt

@@ -67,7 +67,7 @@ The SNDR rows come from the model of the loop in lightshare/model.py (doc/model.
 
 The amplifier's in-band noise of 18.8 uV rms (0.1 Hz to 1 kHz, 1/f included) is a .noise estimate, because ngspice has no periodic noise analysis, and it is larger than kT/C (about 8 uV). The clock jitter of 100 ps rms is an assumption about the clock source, not a simulation.
 
-`make tone` compares long tone records on transistors with the model on the same input, noise terms off, in octaves from fs/256 to fs/8. Its comparison (`python3 -m lightshare.tone_compare`), run on the tt record at 256 kHz alone (4,096 samples, circuit of 21e4182) with the tt parameters above, finds the model within 1.6 dB of the transistors in every octave (worst 2 to 4 kHz). That record also has one decision against x2 by 61.6 mV, where the idle latch flipped in a long solver step (doc/notes/tone-slow-tt-latch-flip.md, pending). The 1.024 MHz record at ss_cold (4,096 samples, circuit of 21e4182, 1 h 59 min of one core) read 74.8 dB SNDR in 4 kHz with no decision against x2 and no bit off the rails. The two ss_cold records have not been compared with the model, because the ss_cold parameters failed, and `make sweeps` has run at tt only for the same reason.
+`make tone` compares long tone records on transistors with the model on the same input, noise terms off, in octaves from fs/256 to fs/8. Its comparison (`python3 -m lightshare.tone_compare`), run on the tt record at 256 kHz alone (4,096 samples, circuit of 21e4182) with the tt parameters above, finds the model within 1.6 dB of the transistors in every octave (worst 2 to 4 kHz). That record also has one decision against x2 by 61.6 mV, where the idle latch flipped in a long solver step (doc/notes/tone-slow-tt-latch-flip.md, pending). The 1.024 MHz record at ss_cold (4,096 samples, circuit of 21e4182, 1 h 59 min of one core) read 74.8 dB SNDR in 4 kHz with no decision against x2 and no bit off the rails. `make tone TONE_RECORDS=/tmp` then compared all three records with parameters measured by the changed block benches (working tree between f81d8a5 and 19e3eb2, 700 s of CPU): tt at 256 kHz agrees within 1.6 dB, but both ss_cold records miss in their lowest octave alone, by -6.2 dB at 256 kHz (1 to 2 kHz) and +6.4 dB at 1.024 MHz (4 to 8 kHz), while every higher octave agrees within 2.8 dB. A 0.5% rms scatter of the capacitor ratios moves the model's lowest octave over about 8 dB, so one 4,096-sample record cannot tell a missing mechanism from a small ratio difference there; the x2 leak that a fit of the ss_cold records shows (+1.7e-3 a period against the model's -3.9e-4) is not explained yet (doc/notes/tone-lowest-octave.md, pending). `make sweeps` stopped at ff_hot, where the block benches then failed; `python3 -m lightshare.sweeps` on the tt and ss_cold parameters gave at ss_cold 80.6 dB at -6 dBFS, a dynamic range of 87.1 dB and a figure of merit of 159.1 dB at 256 kHz (62.8 uW), and 87.4 dB and 162.7 dB at 1.024 MHz (117.0 uW), from the model (doc/sndr_vs_amplitude.png).
 
 The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.toml`).
 

@@ -19,4 +19,4 @@ The noise figures are the mean of one bin against a full-scale sine over valid s
 
 ## Fix
 
-lightshare.tone_compare reads the input at the rising clk edge before each valid sample, where the pins have settled, and gives it to the model. lightshare.residual is unchanged and still reads the pins at the fall of p2, so its sampling_gain and sampling figures carry the kick. The -113.4 dBFS of input sampling in E8 of doc/design_review.rst is from this record and this read. The -84 dBFS of D8 was read the same way from the 1.024 MHz records, which have not been read again. The read in lightshare.residual should move to the rising clk edge.
+lightshare.tone_compare reads the input at the rising clk edge before each valid sample, where the pins have settled, and gives it to the model. lightshare.residual is unchanged and still reads the pins at the fall of p2, so its sampling_gain and sampling figures carry the kick. The -113.4 dBFS of input sampling in E8 of doc/design_review.rst is from this record and this read. The 1.024 MHz -6 dBFS record at ss_cold (circuit of 21e4182) shows the same: its sampling figure from 4 to 8 kHz is -85.9 dBFS with the pins read at the fall of p2 (gain 0.9955, 243 uV rms left) and -113.9 dBFS with them read at the rising clk edge (gain 0.99986, 20.2 uV rms left). The -84 dBFS of D8 was read the same way from the earlier 2,100-period records, which have not been read again. The read in lightshare.residual should move to the rising clk edge.
