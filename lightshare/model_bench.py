@@ -116,9 +116,9 @@ def transistor_windows(run, vdd):
 
 def model_windows(parameters, volts, samples):
     """The model's windows over the same valid samples as a record."""
-    record = model.simulate(parameters, "slow", lambda t: np.full_like(np.asarray(t, float), volts),
-                            post.DC_SKIP + samples, terms=AGREEMENT_TERMS, seed=SEED)
-    return FULL_SCALE * sinc2_filter(record.bits[post.DC_SKIP :])
+    windows = model.dc_windows(parameters, "slow", volts, post.DC_SKIP + samples,
+                               terms=AGREEMENT_TERMS, seed=SEED)
+    return windows[post.DC_SKIP :]
 
 
 def characterise(folder):
