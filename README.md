@@ -28,7 +28,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.3 deg or more | met |
 | gain_two_stage | 65 dB | 99.2 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
 | settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0196 % (ss_cold), 0.0103 % (tt), 0.0085 % (ff_hot), each at a step of 155 mV | met |
-| wakeup | 40 us | 23.4 (ff_hot) to 27.3 us (tt, ss_cold) | met |
+| wakeup, to the first comparator decision after hold falls | 40 us | 27.3 us at tt, ss_cold and ff_hot | met |
 | wakeup_margin, wakeup_mismatch (project rows, sample after the wake-up) | 40 us | 31.2 us or less at every corner and in the 8 ff_hot mismatch samples | met |
 | function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.032 % FS | met |
 | function_corners (DC, 0.2937 V) | 0.5 % FS | 0.018 % FS worst window (mean of the windows within 0.004 %) | met |
@@ -48,6 +48,8 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | decision_before_p1e (project row) | 7 ns | 9.45 ns (ff_hot) to 15.2 ns (ss_cold) | met |
 | bit_one_change, 8 samples at tt | 0 | 0 | met |
 | ac_operating_point, loop_operating_point | 5 mV | 10.0 mV and 11.1 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+
+The wakeup bench counts valid samples from the falling clk edge at which hold falls. The comparator is held in reset through the phase 1 before that edge, so the bit read there is no decision, and the first decision is read one period later. At ff_hot the band already holds at that edge, so the bench's t_wake reads 23.4 us there, but the first bit that firmware can use comes at 27.3 us at every corner (the bench's t_next at ff_hot, t_wake at tt and ss_cold).
 
 offset_sigma was 1.85 mV in the previous version, read from each record's last window. The spread of the offsets now comes with comparator thresholds of -16.7 to +13.2 mV fitted in the same records, and its cause has not been separated between the comparator's mismatch, the DAC switches on p1e and the reading over every window.
 
@@ -106,7 +108,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). Every whole-modulator bench also forces time points 0.25 to 0.4 ns apart through each comparator decision (benches/decision_steps.inc, doc/notes/comparator-decision-steps.md), which costs 1.19 to 1.65 times the CPU of the same record without them, against 2.3 times for trtol 1 over the whole record.
 
-The whole CI run of commit f81d8a5 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine) took 1 h 4 min 20 s of wall time and 19,357 s of CPU (19,284 s user, 73 s system). It passed its 417 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. It ran beside up to two single-thread block-bench simulations throughout and, for its first 20 minutes, beside the model bench at ss_cold and ff_hot (up to eight more simulations), so its time and CPU are high for its benches, which are those of b73bc3a. The whole CI run of commit b73bc3a, with no other simulation beside it, took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wake-up at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
+The whole CI run of commit f81d8a5 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine) took 1 h 4 min 20 s of wall time and 19,357 s of CPU (19,284 s user, 73 s system). It passed its 417 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. It ran beside up to two single-thread block-bench simulations throughout and, for its first 20 minutes, beside the model bench at ss_cold and ff_hot (up to eight more simulations), so its time and CPU are high for its benches, which are those of b73bc3a. The whole CI run of commit b73bc3a, with no other simulation beside it, took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wakeup bench's t_wake at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
 
 ## Not built yet
 
