@@ -37,9 +37,10 @@ Rinn inn_src inn 1k
 * that phase, which the operating point and AC runs use
 Vclk clk_run 0 DC {vddd*phase_one} PULSE(0 {vddd} {t_pd+period/2} {edge} {edge} {period/2-edge} {period})
 * with stretch set, phase 1 number stretch_phase after reset (0 the first)
-* lasts a whole period
+* never ends: this pulse is the complement of clk_run from that phase's end,
+* edge for edge, so the sum stays high
 .param stretch_phase=0 t_stretch={t_first+stretch_phase*period}
-Vstretch clk_src clk_run PWL(0 0 {t_stretch} 0 {t_stretch+edge} {stretch*vddd} {t_stretch+period/2-edge} {stretch*vddd} {t_stretch+period/2} 0)
+Vstretch clk_src clk_run PULSE(0 {stretch*vddd} {t_stretch} {edge} {edge} {period/2-edge} {period})
 Rclk clk_src clk 100
 Vpd pd_src 0 DC 0 PWL(0 {vddd} {t_pd} {vddd} {t_pd+edge} 0)
 Rpd pd_src pd 100

@@ -1,4 +1,4 @@
-settle: integrator 1 at 1.024 MHz in steady state, a large step with a large carried x2 and a bit change, error at the end of phase 1
+settle: integrator 1 at 1.024 MHz in steady state, the bit-change step that ends furthest from balance, error at the end of phase 1 against the settled value
 .param vdd=1.8 vddd=1.8
 .include $ROOT/benches/amp_network.inc
 
@@ -15,9 +15,8 @@ alterparam fast = 1
 alterparam phase_one = 1
 alterparam vin = 0.75
 alterparam stretch = 0
-* The figure is read 16 periods or more after reset, in steady state, so a
-* six-period reset serves as well as the sequencer's 24 at this speed and
-* saves a quarter of the CPU (tt: 0.0105% against 0.0102%, same phase)
+* The figure is read in steady state, eight periods or more after reset, so a
+* six-period reset serves as well as the sequencer's 24 at this speed
 alterparam reset_periods = 6
 * The stretch source's corners sit beyond this record, so that the rerun,
 * whose corners come only at the chosen phase, takes the same time steps up
@@ -25,17 +24,19 @@ alterparam reset_periods = 6
 alterparam stretch_phase = 1000
 reset
 
-* running record after reset
-let first_phase = 16
-let phases = 40
+* running record after reset; at 0.94 FS the bit goes low about once in 32
+* periods, so 80 periods hold several such steps
+let first_phase = 8
+let phases = 88
 let t_run = t_first + (phases - 1)*period
 tran 5n $&t_run 0 50n
 let x1 = v(xint1.x1p) - v(xint1.x1n)
 let x2 = v(x2p) - v(x2n)
 
-* Steps, carried x2 and bit changes of every phase 1 in the running record
+* Steps, carried x2, end levels and bit changes of every phase 1
 let steps = vector(phases)*0
 let carried = vector(phases)*0
+let ends = vector(phases)*0
 let changed = vector(phases)*0
 let phase = first_phase
 let t_check = t_first + (phase - 1)*period - 5e-9
@@ -49,17 +50,16 @@ while phase < phases
   meas tran bit_new find v(bit) at=$&t_end
   let steps[phase] = x1_end - x1_start
   let carried[phase] = x2_start
+  let ends[phase] = x1_end
   let changed[phase] = abs(bit_new - bit_old) gt 0.8
   let bit_old = bit_new
   let phase = phase + 1
 end
 
 * Among the phases 1 with a bit change and a step within 80% of the largest
-* such step, pick the one with the largest carried x2. The comparator decides
-* after p1d, so in such a phase Cs1's bottom plate moves again late, when the
-* step has to settle, and the carried x2 is the charge the amplifier brings.
-* A small step with a large x2 is not the case the row reads: its error is
-* divided by a step a thirtieth of the largest.
+* such step, pick the one whose x1 ends furthest from balance. Off balance
+* the two halves of the second stage sit at different levels, so what is
+* left of the o2 common-mode settling reaches x1 most there.
 let largest = vecmax(abs(steps)*changed)
 let best_score = -1
 let best_phase = -1
@@ -67,11 +67,9 @@ let phase = first_phase
 while phase < phases
   if changed[phase] > 0.5
     if abs(steps[phase]) >= 0.8*largest
-      if abs(carried[phase]) > best_score
-        let best_score = abs(carried[phase])
+      if abs(ends[phase]) > best_score
+        let best_score = abs(ends[phase])
         let best_phase = phase
-        let best_step = steps[phase]
-        let best_x2 = carried[phase]
       end
     end
   end
@@ -82,47 +80,79 @@ if best_phase < 0
   quit 1
 end
 
-* the same record again, with the chosen phase 1 stretched to a whole period;
-* vectors made by let stay with the first record's plot, so the choice is
-* carried in a variable
+* The phase ends where p1 falls, a few ns after clk starts to fall; x1 is
+* read 1 ns before that, and 5 ns before clk falls to check the rerun
+let t_pick = t_first + best_phase*period
+let t_before = t_pick - period/2 - 5e-9
+let t_check = t_pick - 5e-9
+let t_high = t_pick - 10e-9
+meas tran p1_high find v(p1) at=$&t_high
+let p1_half = p1_high/2
+meas tran t_p1_fall when v(p1)=$&p1_half fall=1 from=$&t_pick
+let t_nominal = t_p1_fall - 1e-9
+meas tran x_before find x1 at=$&t_before
+meas tran x_check find x1 at=$&t_check
+meas tran x_nominal find x1 at=$&t_nominal
+meas tran x2_carried find x2 at=$&t_before
+
+* the same record again, with the chosen phase 1 held for eight periods
+* (7.8 us), several times the o2 common-mode settling; vectors made by let
+* stay with the first record's plot, so the figures are carried in variables
 set chosen = "$&best_phase"
-set first_step = "$&best_step"
-set first_x2 = "$&best_x2"
+set first_before = "$&x_before"
+set first_check = "$&x_check"
+set first_nominal = "$&x_nominal"
+set first_x2 = "$&x2_carried"
+set hold_periods = 8
 alterparam stretch_phase = $chosen
 alterparam stretch = 1
 reset
-let t_record = t_first + $chosen*period + period/2
+let t_record = t_first + ($chosen + $hold_periods)*period
 tran 5n $&t_record 0 50n
 let t_pick = t_first + $chosen*period
-let t_final = t_pick + period/2 - 5e-9
+let t_check = t_pick - 5e-9
 let t_before = t_pick - period/2 - 5e-9
-let t_nominal = t_pick - 5e-9
+let t_final = t_pick + $hold_periods*period - 5e-9
+let t_drift = t_final - 2e-6
 let x1 = v(xint1.x1p) - v(xint1.x1n)
 let x2 = v(x2p) - v(x2n)
-meas tran x_before find x1 at=$&t_before
-meas tran x_nominal find x1 at=$&t_nominal
+meas tran x_check find x1 at=$&t_check
 meas tran x_final find x1 at=$&t_final
-meas tran x2_carried find x2 at=$&t_before
-let step_mv = 1000*(x_final - x_before)
-let x2_mv = 1000*x2_carried
-let int1_error_pct = 100*abs(x_nominal - x_final)/abs(x_final - x_before)
+meas tran x_drift find x1 at=$&t_drift
+meas tran x2_rerun find x2 at=$&t_before
 
-* the rerun must reproduce the chosen phase: its step within 1% and its
-* carried x2 within 1 mV, or the error is divided by another phase's step
-let step_mismatch_pct = 100*abs((x_final - x_before) - ($first_step))/abs($first_step)
-let x2_mismatch_mv = 1000*abs(x2_carried - ($first_x2))
-echo "rerun_step_mismatch_pct = $&step_mismatch_pct"
-echo "rerun_x2_mismatch_mv = $&x2_mismatch_mv"
-if step_mismatch_pct > 1
-  echo "error: the stretched rerun did not reproduce the chosen phase's step"
+let step = x_final - ($first_before)
+let step_mv = 1000*step
+let x2_mv = 1000*($first_x2)
+let x1_end_mv = 1000*($first_nominal)
+let int1_error_pct = 100*abs(($first_nominal) - x_final)/abs(step)
+* x1 must have stopped moving by the end of the hold, or the settled value
+* is not settled: the last 2 us may move it by a tenth of the row at most
+let hold_drift_pct = 100*abs(x_final - x_drift)/abs(step)
+
+* the rerun must reproduce the chosen phase up to its end: x1 5 ns before
+* clk falls, where both runs have taken the same time steps, within a tenth
+* of the row, and the carried x2 within 1 mV
+let rerun_x1_mismatch_pct = 100*abs(x_check - ($first_check))/abs(step)
+let rerun_x2_mismatch_mv = 1000*abs(x2_rerun - ($first_x2))
+echo "rerun_x1_mismatch_pct = $&rerun_x1_mismatch_pct"
+echo "rerun_x2_mismatch_mv = $&rerun_x2_mismatch_mv"
+echo "hold_drift_pct = $&hold_drift_pct"
+if rerun_x1_mismatch_pct > 0.005
+  echo "error: the held rerun did not reproduce the chosen phase's x1"
   quit 1
 end
-if x2_mismatch_mv > 1
-  echo "error: the stretched rerun did not reproduce the chosen phase's carried x2"
+if rerun_x2_mismatch_mv > 1
+  echo "error: the held rerun did not reproduce the chosen phase's carried x2"
+  quit 1
+end
+if hold_drift_pct > 0.005
+  echo "error: x1 still moves at the end of the held phase"
   quit 1
 end
 echo "settle_phase = $chosen"
 echo "x2_carried_mv = $&x2_mv"
+echo "x1_end_mv = $&x1_end_mv"
 echo "int1_step_mv = $&step_mv"
 echo "int1_error_pct = $&int1_error_pct"
 .endc

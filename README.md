@@ -27,7 +27,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | pm_two_stage | 55 deg | 59.4 deg (tt), 61.8 (ss_cold), 60.3 (ff_hot), the same at 0.75 FS; amp alone 59.9 to 61.4 deg | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.3 deg or more | met |
 | gain_two_stage | 65 dB | 99.2 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz | 0.05 % | 0.0196 % (ss_cold), 0.0103 % (tt), 0.0085 % (ff_hot), each at a step of 155 mV | met |
+| settle_int1, steady state, 1.024 MHz, x1 at the end of phase 1 against x1 after the phase is held for 7.8 us | 0.05 % | 0.0677 % at ss_cold (`signoff sim signoff/modulator.toml settle --corner ss_cold`, phase 65, step 155.9 mV, x1 ending at 157.6 mV); tt and ff_hot not run with this reading | missed |
 | wakeup, to the first comparator decision after hold falls | 40 us | 27.3 us at tt, ss_cold and ff_hot | met |
 | wakeup_margin, wakeup_mismatch (project rows, sample after the wake-up) | 40 us | 31.2 us or less at every corner and in the 8 ff_hot mismatch samples | met |
 | function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.032 % FS | met |
