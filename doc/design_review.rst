@@ -137,6 +137,11 @@ The plan was reviewed before design by reviewers who worked concrete cases throu
      - high
      - The fine steps run through the whole decision (E5), and the comparator carries its input-referred noise, 0.50 mV rms from .noise, as a seeded source in series with its input device's gate, one draw a period in phase 2, set by the whole-modulator benches and off in the comparator bench (notes/comparator-balance-noise.md). Decisions are counted against x2 plus the draw, so a draw that outweighs x2 is the device deciding.
      - Every whole-modulator bench prints ``bit_off_rail``, the bit reads more than 0.2 V from a rail, held at zero by the ``bit_reads_*`` rows. The -6 dBFS tone at ss_cold over 4,116 samples, the failing case, is the 256 kHz record of ``make tone-slow`` (sweeps/modulator_sweeps.toml, tone_slow), which prints the same two counts; it takes about 2 h 46 min of one core and is not part of CI.
+   * - F1
+     - settle_int1, read against x1 after a 7.8 us hold, was 0.068% at ss_cold.
+     - high
+     - MR2 W=4 lowers o2 to 0.73 V, where the plain switches passing o2 conduct (notes/settle-o2-level.md).
+     - settle at every corner, and the row ``settle_hold_drift``.
 
 Results
 -------
@@ -211,7 +216,7 @@ The R and C results are from the schematic netlists in the first cut's CI sign-o
    * - E6
      - The SNDR of sign(sine plus dither) is within 0.5 dB of its closed form in both bands and its noise a bin within 0.3 dB.
    * - E7
-     - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. A later ``make crossings`` run of commit abe2260 ran settle and wakeup at all four crossings (Crossings, below): settle is 0.0098% at ff_rc_high_hot and misses its 0.05% at ss_rc_low_cold with 0.0551%, which is listed in signoff/pending.
+     - With the old choice at ff_rc_high_hot the rerun reproduced the chosen phase (within 0.077%) and the figure was still 0.0775%, so the choice was the cause there. With the new choice it is 0.0094% at a 156 mV step (signoff sim settle at that crossing). In the CI run the rerun's step differs by 0.020% or less and its carried x2 by under 0.1 uV. settle now runs at tenfold tightened tolerances rather than hundredfold, which moved the ss_cold figure from 0.0173% to 0.0195% and halved its CPU. A later ``make crossings`` run of commit abe2260 ran settle and wakeup at all four crossings (Crossings, below): settle is 0.0098% at ff_rc_high_hot and misses its 0.05% at ss_rc_low_cold with 0.0551% (F1).
    * - E8
      - No bit read off the rails in any record of the CI run. The comparator's noise is 0.50 mV rms at tt, 0.37 mV at ss_cold and 0.87 mV at ff_hot by the .noise estimate (notes/comparator-balance-noise.md); the benches use the tt figure. The 4,116-sample -6 dBFS 250 Hz tone at ss_cold, the failing case, was run to its end once (``signoff sim sweeps/modulator_sweeps.toml tone_slow --corner ss_cold``, commit 88be9d7, amplifier extracted, other blocks schematic, 9,685 s of CPU; two earlier runs were lost unfinished when the machine restarted). No bit read off the rails in its 4,115 decisions, where the review's run had one latch held at its balance point for a whole phase 1. One decision went against x2 (-7.33 mV): bit stayed low through the decision and rose 150.7 ns after cclk, inside a single 25.9 ns solver step with no clock edge near it, against 2.1 to 4.1 ns for every other change of bit, so the idle latch was flipped by the integration (notes/tone-slow-latch-flip.md, pending as tone-slow-latch-flip). The post script first failed on this record, because the 250 Hz tone is bin 4 of 4,096, inside the window's DC skirt (notes/tone-slow-dc-skirt.md); with the fixed post, run by hand on the same record, the noise from 1.25 to 4 kHz is -79.2 dBFS a bin (-70.7 to -76.9 dBFS in the four pieces of 1,024 samples), and lightshare.residual gives -54.0 dBFS from 5 to 16 kHz against -53.0 dBFS for the ideal loop at the record's fitted coefficients, with integrator 1's residual at -119.6 dBFS, integrator 2's at -105.6 dBFS and the input sampling's at -113.4 dBFS referred to the input.
 
@@ -241,7 +246,7 @@ A first run of this version's amp_loop, still with gmin stepping first, found a 
    * - settle_int1
      - 0.05% or less
      - 0.0056% (ss_hot), 0.0078% (ff_hot_low), 0.0098% (ff_rc_high_hot), 0.0551% (ss_rc_low_cold: phase 35, x2 carried -12.2 mV, 154.6 mV step; the rerun reproduced the step within 0.06% and x2 within 0.03 uV)
-     - missed at ss_rc_low_cold, listed in signoff/pending (settle-crossing); R and C run apart show low R as the cause and high C adding to it (0.1355% at low R and high C, 0.0042% at high R and low C), and the slow part of the error follows the o2 common-mode tail (notes/settle-rc-crossing.md)
+     - missed at ss_rc_low_cold in that version (notes/settle-rc-crossing.md); the o2 level of F1 mends it, and read against the settled value this version gives 0.0016% (ss_rc_low_cold) to 0.0160% (ff_rc_high_hot) at the four crossings and the two with R and C apart (signoff sim settle at each, extracted amplifier)
    * - bias_startup
      - 40 us or less
      - 1.10 us (ss_hot)

@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 2380 0 0 0 {name=l34 lab=ibp}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l35 lab=vcm2ref}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l36 lab=vdda}
 T {unit for the o2 level} 2440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MR2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MR2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l37 lab=vcm2ref}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l38 lab=vcm2ref}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l39 lab=vssa}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l40 lab=vssa}
-T {long diode puts o2 near 0.7 V} 2740 -60 0 0 0.2 0.2 {}
+T {long diode, W=4 so that o2 stays near 0.72 V at ss_cold, where the plain Miller and refresh switches that pass o2 still conduct} 2740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1H0 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 lab=ibp}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l50 lab=ibp}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l51 lab=sh3}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l52 lab=vdda}
 T {copies of MP2R and MR2} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MR2H0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MR2H0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l53 lab=sh4}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l54 lab=vcm2ref}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l55 lab=vssa}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1820 270 0 0 {name=l65 lab=vdda}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l66 lab=ibp}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l67 lab=sh3}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l68 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MR2H1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MR2H1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 270 0 0 {name=l69 lab=sh4}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l70 lab=vcm2ref}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l71 lab=vssa}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l81 lab=vdda}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l82 lab=ibp}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l83 lab=sh3}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l84 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MR2H2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MR2H2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l85 lab=sh4}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l86 lab=vcm2ref}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l87 lab=vssa}

@@ -27,7 +27,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | pm_two_stage | 55 deg | 59.4 deg (tt), 61.8 (ss_cold), 60.3 (ff_hot), the same at 0.75 FS; amp alone 59.9 to 61.4 deg | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.3 deg or more | met |
 | gain_two_stage | 65 dB | 99.2 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz, x1 at the end of phase 1 against x1 after the phase is held for 7.8 us | 0.05 % | 0.0677 % at ss_cold (`signoff sim signoff/modulator.toml settle --corner ss_cold`, phase 65, step 155.9 mV, x1 ending at 157.6 mV); tt and ff_hot not run with this reading | missed |
+| settle_int1, steady state, 1.024 MHz, x1 at the end of phase 1 against x1 after the phase is held for 7.8 us | 0.05 % | 0.0047 % (ss_cold), 0.0153 % (tt), 0.0120 % (ff_hot), each at a step of 155 mV (`signoff sim signoff/modulator.toml settle` at each corner) | met |
 | wakeup, to the first comparator decision after hold falls | 40 us | 27.3 us at tt, ss_cold and ff_hot | met |
 | wakeup_margin, wakeup_mismatch (project rows, sample after the wake-up) | 40 us | 31.2 us or less at every corner and in the 8 ff_hot mismatch samples | met |
 | function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.032 % FS | met |
@@ -112,4 +112,4 @@ The whole CI run of commit f81d8a5 on a clean clone with an empty HOME (`/usr/bi
 
 ## Not built yet
 
-The wake-up sequencer and the datasheet are not built yet, and the model bench is not in CI; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and settle_int1 at ss_rc_low_cold, 0.0551% against 0.05%, which is listed in signoff/pending (settle-crossing); runs with R and C moved apart show low R as its cause and high C adding to it, and its slow part follows the o2 common-mode tail that ac_operating_point and loop_operating_point miss on (doc/notes/settle-rc-crossing.md).
+The wake-up sequencer and the datasheet are not built yet, and the model bench is not in CI; signoff/pending lists them with the rows that wait for them. The sequencer must hold rst for five periods at 256 kHz (24 at 1.024 MHz), and the amplifier's common-mode preset now ends at the second falling clk edge after pd in its own cell (presetgen). `make crossings` now includes settle and wakeup, and doc/design_review.rst records its run of commit abe2260 at the four crossings: every row is met there except loop_operating_point (pending) and, in that version, settle_int1 at ss_rc_low_cold. settle_int1, now read against the settled value, is met at every crossing by this version, from 0.0016% at ss_rc_low_cold to 0.0160% at ff_rc_high_hot (`signoff sim sweeps/crossings.toml settle` at each of the four crossings and the two corners with R and C apart, amplifier extracted, other blocks schematic; doc/notes/settle-o2-level.md). The other benches of `make crossings` were not rerun on this version.

@@ -34,4 +34,4 @@ The linear settling is over by about 250 ns. After it the differential input doe
 
 ## State
 
-The cause is shared with the o2 common-mode tail, whose three attempts (notes/o2-cm-tail.md) cost the extracted two-stage margin. settle at ss_rc_low_cold stays listed in signoff/pending (settle-crossing) with these figures, and a fix belongs with that of the tail.
+The tail reached x1 through the plain switches that pass o2 inside the amplifier, which lose their conduction above about 0.8 V at the slow, cold corners. With the o2 level lowered, settle at ss_rc_low_cold is 0.0016% and at ss_rlow_chigh_cold 0.0061%, read against the settled value (notes/settle-o2-level.md).
