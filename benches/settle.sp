@@ -33,9 +33,8 @@ tran 5n $&t_run 0 50n
 let x1 = v(xint1.x1p) - v(xint1.x1n)
 let x2 = v(x2p) - v(x2n)
 
-* Steps, carried x2, end levels and bit changes of every phase 1
+* Steps, end levels and bit changes of every phase 1
 let steps = vector(phases)*0
-let carried = vector(phases)*0
 let ends = vector(phases)*0
 let changed = vector(phases)*0
 let phase = first_phase
@@ -46,10 +45,8 @@ while phase < phases
   let t_start = t_end - period/2
   meas tran x1_start find x1 at=$&t_start
   meas tran x1_end find x1 at=$&t_end
-  meas tran x2_start find x2 at=$&t_start
   meas tran bit_new find v(bit) at=$&t_end
   let steps[phase] = x1_end - x1_start
-  let carried[phase] = x2_start
   let ends[phase] = x1_end
   let changed[phase] = abs(bit_new - bit_old) gt 0.8
   let bit_old = bit_new
@@ -127,7 +124,7 @@ let x2_mv = 1000*($first_x2)
 let x1_end_mv = 1000*($first_nominal)
 let int1_error_pct = 100*abs(($first_nominal) - x_final)/abs(step)
 * x1 must have stopped moving by the end of the hold, or the settled value
-* is not settled: the last 2 us may move it by a tenth of the row at most
+* is not settled (row settle_hold_drift)
 let hold_drift_pct = 100*abs(x_final - x_drift)/abs(step)
 
 * the rerun must reproduce the chosen phase up to its end: x1 5 ns before
@@ -137,7 +134,6 @@ let rerun_x1_mismatch_pct = 100*abs(x_check - ($first_check))/abs(step)
 let rerun_x2_mismatch_mv = 1000*abs(x2_rerun - ($first_x2))
 echo "rerun_x1_mismatch_pct = $&rerun_x1_mismatch_pct"
 echo "rerun_x2_mismatch_mv = $&rerun_x2_mismatch_mv"
-echo "hold_drift_pct = $&hold_drift_pct"
 if rerun_x1_mismatch_pct > 0.005
   echo "error: the held rerun did not reproduce the chosen phase's x1"
   quit 1
@@ -146,14 +142,11 @@ if rerun_x2_mismatch_mv > 1
   echo "error: the held rerun did not reproduce the chosen phase's carried x2"
   quit 1
 end
-if hold_drift_pct > 0.005
-  echo "error: x1 still moves at the end of the held phase"
-  quit 1
-end
 echo "settle_phase = $chosen"
 echo "x2_carried_mv = $&x2_mv"
 echo "x1_end_mv = $&x1_end_mv"
 echo "int1_step_mv = $&step_mv"
 echo "int1_error_pct = $&int1_error_pct"
+echo "hold_drift_pct = $&hold_drift_pct"
 .endc
 .end
