@@ -20,38 +20,39 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit f81d8a5 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), which gave every figure of the table below as the earlier runs of 598be91, 86ac638, 88be9d7 and b73bc3a did. Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit f981334 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), the version with the o2 level lowered (doc/notes/settle-o2-level.md). Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
 
 | row | limit | result | status |
 |---|---|---|---|
-| pm_two_stage | 55 deg | 59.4 deg (tt), 61.8 (ss_cold), 60.3 (ff_hot), the same at 0.75 FS; amp alone 59.9 to 61.4 deg | met |
+| pm_two_stage | 55 deg | 58.7 deg (tt), 59.5 (ss_cold), 59.4 (ff_hot), 59.2 to 60.0 at 0.75 FS; amp alone 59.3 to 59.7 deg | met |
 | pm_one_stage, pm_cm_first, pm_cm_second | 55 deg | 82.3 deg or more | met |
-| gain_two_stage | 65 dB | 99.2 dB (ff_hot, 1.024 MHz) to 109.7 dB | met |
-| settle_int1, steady state, 1.024 MHz, x1 at the end of phase 1 against x1 after the phase is held for 7.8 us | 0.05 % | 0.0047 % (ss_cold), 0.0153 % (tt), 0.0120 % (ff_hot), each at a step of 155 mV (`signoff sim signoff/modulator.toml settle` at each corner) | met |
+| gain_two_stage | 65 dB | 98.8 dB (ff_hot, 1.024 MHz) to 109.5 dB | met |
+| settle_int1, steady state, 1.024 MHz, x1 at the end of phase 1 against x1 after the phase is held for 7.8 us | 0.05 % | 0.0153 % (tt), 0.0047 % (ss_cold), 0.0120 % (ff_hot), each at a step of 155 mV; x1 printed no change over the last 2 us of the hold at any corner (settle_hold_drift) | met |
 | wakeup, to the first comparator decision after hold falls | 40 us | 27.3 us at tt, ss_cold and ff_hot | met |
 | wakeup_margin, wakeup_mismatch (project rows, sample after the wake-up) | 40 us | 31.2 us or less at every corner and in the 8 ff_hot mismatch samples | met |
-| function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.032 % FS | met |
-| function_corners (DC, 0.2937 V) | 0.5 % FS | 0.018 % FS worst window (mean of the windows within 0.004 %) | met |
-| function_high (project row, DC 0.6937 V) | 0.5 % FS | 0.067 % FS worst window (ss_cold, ff_hot) | met |
+| function_typical (ramp over +-0.6 V, tt) | 0.5 % FS | 0.024 % FS | met |
+| function_corners (DC, 0.2937 V) | 0.5 % FS | 0.018 % FS worst window (mean of the windows within 0.008 %) | met |
+| function_high (project row, DC 0.6937 V) | 0.5 % FS | 0.067 % FS worst window (ss_cold) | met |
 | function_fast (1.024 MHz, ss_cold, -0.3113 V) | 0.5 % FS | 0.028 % FS worst window | met |
-| function_mismatch, 8 samples at tt | 1 % FS | 0.66 % FS worst window (sample 7) | met |
+| function_mismatch, 8 samples at tt | 1 % FS | 0.65 % FS worst window (sample 7) | met |
 | offset_sigma (stretch) | 2 mV | 3.6 mV over the 8 samples (mean of each record's windows) | missed, stretch |
-| summing_node_floor_high, tail_headroom_high (project rows, 0.6937 V) | 0 V, 0.15 V | 46 mV and 0.43 V (ss_cold) | met |
-| o2 within the tgate_out band (project rows) | 0.2 to 1.3 V | 0.34 to 1.07 V | met |
+| summing_node_floor_high, tail_headroom_high (project rows, 0.6937 V) | 0 V, 0.15 V | 49 mV and 0.43 V (ss_cold) | met |
+| o2 within the tgate_out band (project rows) | 0.2 to 1.3 V | 0.26 (ff_hot) to 1.01 V (ss_cold) | met |
 | loop_switch_ron | 1.4 kOhm | 1.09 kOhm (ss_cold), tgate over 0.45 to 0.7 V and tgate_out over 0.2 to 1.3 V | met |
-| decisions against x2, bit reads off the rails (project rows) | 0 | 0 in every nominal record | met |
-| decisions against x2 under mismatch (project rows) | 0 | 1 in offset samples 4 and 8 and in wake-up sample 8, against the comparator's fitted threshold | pending |
-| power (tt) | 150 uW | 82.5 uW | met |
+| decisions against x2, bit reads off the rails (project rows) | 0 | 0 in every nominal record but mod_dc at ff_hot | met |
+| decisions_dc (project row, mod_dc) | 0 | 1 of 279 decisions at ff_hot, against x2 by 1.18 mV after a high bit (doc/notes/decisions-dc-ff-hot.md) | pending |
+| decisions against x2 under mismatch (project rows) | 0 | 1 in offset samples 4 and 6, 4 in sample 8 and 1 in wake-up sample 8, against the comparator's fitted threshold | pending |
+| power (tt) | 150 uW | 79.8 uW | met |
 | pd_current | 1 uA | 0.0050 uA (ff_hot) | met |
 | decision_time (100 uV, ss_cold) | 5 ns | 4.10 ns | met |
-| nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.43 ns (ff_hot) to 12.80 ns (ss_cold) | met |
-| decision_before_p1e (project row) | 7 ns | 9.45 ns (ff_hot) to 15.2 ns (ss_cold) | met |
+| nonoverlap_gap, nonoverlap_gap_max (project rows) | 5 to 20 ns | 8.37 ns (ff_hot) to 12.83 ns (ss_cold) | met |
+| decision_before_p1e (project row) | 7 ns | 9.53 ns (ff_hot) to 15.2 ns (ss_cold) | met |
 | bit_one_change, 8 samples at tt | 0 | 0 | met |
-| ac_operating_point, loop_operating_point | 5 mV | 10.0 mV and 11.1 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
+| ac_operating_point, loop_operating_point | 5 mV | 9.5 mV and 10.9 mV (ss_cold, 1.024 MHz): the o2 common mode has not settled when phase 1 ends | pending |
 
 The wakeup bench counts valid samples from the falling clk edge at which hold falls. The comparator is held in reset through the phase 1 before that edge, so the bit read there is no decision, and the first decision is read one period later. At ff_hot the band already holds at that edge, so the bench's t_wake reads 23.4 us there, but the first bit that firmware can use comes at 27.3 us at every corner (the bench's t_next at ff_hot, t_wake at tt and ss_cold).
 
-offset_sigma was 1.85 mV in the previous version, read from each record's last window. The spread of the offsets now comes with comparator thresholds of -16.7 to +13.2 mV fitted in the same records, and its cause has not been separated between the comparator's mismatch, the DAC switches on p1e and the reading over every window.
+offset_sigma was 1.85 mV in the previous version, read from each record's last window. The spread of the offsets now comes with comparator thresholds of -16.6 to +10.4 mV fitted in the same records, and its cause has not been separated between the comparator's mismatch, the DAC switches on p1e and the reading over every window.
 
 Outside CI, the 256 kHz -6 dBFS tone record at ss_cold (`make tone-slow`, run once on commit 88be9d7, amplifier extracted, other blocks schematic, 2 h 46 min of one core) read no bit off the rails in 4,115 decisions, but one decision went against x2 (-7.33 mV) where the idle latch that holds bit flipped inside a single 25.9 ns solver step, 150.7 ns after the comparator's clock; it is listed in signoff/pending, and doc/design_review.rst (E8) gives the record's noise figures.
 
@@ -75,7 +76,7 @@ The drawn cell is 160.8 um by 281.2 um (45,174 um2, `signoff run signoff/amp.tom
 
 ![amplifier layout](doc/amp_layout.png)
 
-The design review's findings D1 to D8 and E1 to E8 and their results are in doc/design_review.rst. Rows that are not met and parts that are not built yet are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
+The design review's findings D1 to D8 and E1 to E8, the settling fault F1, and their results are in doc/design_review.rst. Rows that are not met and parts that are not built yet are listed in signoff/pending with their reasons, so the sign-off verdict is SIGNOFF OPEN.
 
 ## Getting started
 
