@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 2720 -30 0 0 {name=l37 lab=vcm2ref}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l38 lab=vcm2ref}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l39 lab=vssa}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l40 lab=vssa}
-T {long diode, W=4 so that o2 stays near 0.72 V at ss_cold, where the plain Miller and refresh switches that pass o2 still conduct} 2740 -60 0 0 0.2 0.2 {}
+T {long diode, W=4 keeps o2 near 0.73 V at ss_cold, where the plain switches that pass o2 still conduct} 2740 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1H0 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l41 lab=vdda}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l42 lab=ibp}

@@ -20,7 +20,7 @@ One amplifier serves both integrators in turn. In phase 1 (clk high) it is a two
 
 ## Results
 
-The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit f981334 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), the version with the o2 level lowered (doc/notes/settle-o2-level.md). Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
+The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean in `signoff run signoff/amp.toml`, which also holds its drawn phase margin alone (amp_alone) at every corner. Every modulator bench simulates its capacitance-only extraction, so every amplifier figure below is from the extracted layout, and the other blocks are schematic netlists with junction areas and estimated wire loads. The figures come from the whole CI run of commit b2a1380 on a clean clone (`.ci/run`, worst of tt, ss_cold and ff_hot unless a corner is named), the version with the o2 level lowered (doc/notes/settle-o2-level.md), which gave the same figures as the run of f981334 that the notes and signoff/pending cite. Every whole-modulator record counts its comparator decisions against the sign of x2 and its bit reads off the rails, and every DC figure is the worst sinc-squared window of the settled record (16 samples after rst onward) at an input off the 1/8192 grid.
 
 | row | limit | result | status |
 |---|---|---|---|
@@ -109,7 +109,7 @@ The first command installs the Python packages and runs the main job: the whole 
 
 The modulator benches run the trapezoidal rule damped toward backward Euler (xmu 0.4) with the KLU solver and a 50 ns cap on the time step (doc/notes/trap-ringing-latch.md). Every whole-modulator bench also forces time points 0.25 to 0.4 ns apart through each comparator decision (benches/decision_steps.inc, doc/notes/comparator-decision-steps.md), which costs 1.19 to 1.65 times the CPU of the same record without them, against 2.3 times for trtol 1 over the whole record.
 
-The whole CI run of commit f81d8a5 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine) took 1 h 4 min 20 s of wall time and 19,357 s of CPU (19,284 s user, 73 s system). It passed its 417 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. It ran beside up to two single-thread block-bench simulations throughout and, for its first 20 minutes, beside the model bench at ss_cold and ff_hot (up to eight more simulations), so its time and CPU are high for its benches, which are those of b73bc3a. The whole CI run of commit b73bc3a, with no other simulation beside it, took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 176 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wakeup bench's t_wake at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
+The whole CI run of commit b2a1380 on a clean clone with an empty HOME (`/usr/bin/time -v .ci/run` on the 8-core machine, with no other simulation beside it) took 42 min 0 s of wall time and 19,074 s of CPU (18,984 s user, 90 s system). It passed its 420 tests and ended with SIGNOFF PASS for the amplifier and SIGNOFF OPEN for the modulator, whose only unmet rows are those listed in signoff/pending, and its figures are those of the table above. By the times of its run folders, the eight offset samples took about 6,630 s, mod_dc 2,600 s, mod_dc_high 2,330 s, settle 1,690 s, mod_ramp 1,250 s and every other bench under 850 s. The run of f981334, with the same circuit and benches and nothing beside it, gave the same figures in 51 min 53 s and 23,679 s (23,574 s user, 105 s system), so the host's speed alone moved the CPU by a quarter between the two. The held rerun of settle costs about 600 s more than its earlier stretched one over the three corners. The whole CI run of commit f81d8a5 took 1 h 4 min 20 s and 19,357 s of CPU (19,284 s user, 73 s system). It ran beside up to two single-thread block-bench simulations throughout and, for its first 20 minutes, beside the model bench at ss_cold and ff_hot (up to eight more simulations), so its time and CPU are high for its benches, which are those of b73bc3a. The whole CI run of commit b73bc3a, with no other simulation beside it, took 35 min 43 s of wall time and 15,957 s of CPU (15,892 s user, 65 s system). The runs of 88be9d7 and 86ac638, with the same benches and one single-thread simulation beside each, took 43 min 46 s and 17,446 s (17,373 s user, 73 s system) and 53 min 16 s and 21,134 s (21,052 s user, 82 s system). By a sampler of each ngspice process's CPU in the run of 86ac638, the eight offset samples took 7,686 s, mod_dc 2,848 s, mod_dc_high 2,614 s, mod_ramp 1,442 s, settle 1,079 s and every other bench under 900 s. The run of 598be91, with the same benches, took 40 min 33 s and 18,144 s (18,080 s user, 64 s system) beside one or two single-thread simulations for part of the time; the benches are the same, so the difference is the load and speed of the host. All are over the budget of about 12,000 s: on 2 cores the CPU alone needs 133 to 197 minutes, more than the 120 minutes that CI has there. The growth over the previous version (11,780 s) comes from the forced decision steps (about +3,000 s, most of it in the eight offset samples), the large-input DC point at three corners (about +2,000 s) and the wake-up mismatch samples (about +700 s), less the settle bench's shorter reset and looser tolerances (about -1,500 s) and the short zero-input record at ss_cold (about -500 s). The budget miss is listed in signoff/pending (ci-cpu). Four attempts to cheapen the records were not taken (doc/notes/decision-window-cpu.md): a step sensor on the comparator's latch and a window placed by a short first run at each corner and sample both gave decisions against x2 at ff_hot; device bypass saved 14 to 22% of the CPU but moved the wakeup bench's t_wake at ff_hot from 23.4 to 27.3 us and its common-mode errors fivefold; and a smooth step limiter in place of the grid of breakpoints saved 23% but gave decisions against x2 at ff_hot and ss_cold in 285-period records. The host's speed changes with outside load (the same 40-period record took 65 s to 245 s of CPU at different times), so CPU figures compare only runs started together.
 
 ## Not built yet
 
