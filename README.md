@@ -39,7 +39,7 @@ The amplifier is drawn (layout/amp.tcl, `make layout`) and is DRC and LVS clean 
 | summing_node_floor_high, tail_headroom_high (project rows, 0.6937 V) | 0 V, 0.15 V | 49 mV and 0.43 V (ss_cold) | met |
 | o2 within the tgate_out band (project rows) | 0.2 to 1.3 V | 0.26 (ff_hot) to 1.01 V (ss_cold) | met |
 | loop_switch_ron | 1.4 kOhm | 1.09 kOhm (ss_cold), tgate over 0.45 to 0.7 V and tgate_out over 0.2 to 1.3 V | met |
-| decisions against x2, bit reads off the rails (project rows) | 0 | 0 in every nominal record but mod_dc at ff_hot | met |
+| decisions against x2, bit reads off the rails (project rows) | 0 | 0 in every other nominal record (mod_dc at ff_hot is the next row) | met |
 | decisions_dc (project row, mod_dc) | 0 | 1 of 279 decisions at ff_hot, against x2 by 1.18 mV after a high bit (doc/notes/decisions-dc-ff-hot.md) | pending |
 | decisions against x2 under mismatch (project rows) | 0 | 1 in offset samples 4 and 6, 4 in sample 8 and 1 in wake-up sample 8, against the comparator's fitted threshold | pending |
 | power (tt) | 150 uW | 79.8 uW | met |
